@@ -1,0 +1,23 @@
+# bansar: build, simulate and sign off
+SHELL := /bin/bash
+BUILD := build
+CONFIG := signoff/bansar.toml
+
+.PHONY: all sim test signoff results clean
+
+all: cosim
+
+# the main job: DC inputs converted on transistors at typical
+sim: cosim
+	signoff sim $(CONFIG) convert --corner tt
+
+# what CI runs: every build, then the whole sign-off, then the open items
+test: cosim rtl-test
+	@mkdir -p $(BUILD)
+	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; test $${PIPESTATUS[0]} -eq 0
+	@echo "== signoff/pending: open items"; cat signoff/pending
+
+include rtl/rtl.mk
+
+clean:
+	rm -rf $(BUILD)
