@@ -14,8 +14,12 @@ sim: cosim
 # what CI runs: every build, then the whole sign-off, then the open items
 test: cosim rtl-test
 	@mkdir -p $(BUILD)
-	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; test $${PIPESTATUS[0]} -eq 0
 	@echo "== signoff/pending: open items"; cat signoff/pending
+	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; test $${PIPESTATUS[0]} -eq 0
+
+# README's results table from the last whole sign-off run
+results:
+	python3 scripts/results.py $(BUILD)/signoff/bansar/spec/table.md README.md "signoff run $(CONFIG)"
 
 include rtl/rtl.mk
 

@@ -24,6 +24,7 @@ module sar_ctrl #(
 );
 
   localparam logic [3:0] LAST = 4'd12;
+  localparam logic [9:0] MSB_PLATES = 10'b11_1110_0000;
   localparam logic [3:0] WAIT_END = 4'(NWAIT - 1);
 
   if (NWAIT < 1 || NWAIT > 10) begin : bad_nwait
@@ -97,14 +98,21 @@ module sar_ctrl #(
       trial      <= 10'b10_0000_0000;
       trial_n    <= 10'b01_1111_1111;
     end else if (converting && cycle == LAST) begin
+      // The LSB plates drop to VSS now, while the bridge node still floats at the level
+      // they raised it to. The MSB plates keep the final code for one more cycle, so that
+      // SMP has tri-stated their drivers before the bits change; the sampling switches
+      // take them from a level whose weighted sum already matches the input.
       tracking   <= 1'b1;
       converting <= 1'b0;
-      trial      <= 10'd0;
-      trial_n    <= 10'd0;
+      trial      <= decided & MSB_PLATES;
+      trial_n    <= ~decided & MSB_PLATES;
       result     <= decided;
     end else if (converting) begin
       trial   <= next_trial;
       trial_n <= ~next_trial;
+    end else begin
+      trial   <= 10'd0;
+      trial_n <= 10'd0;
     end
 
   // outputs, forced to the power-down state by PDI

@@ -8,7 +8,6 @@ VMBIAS vdda vdda_bias 0
 VMCMP vdda vdda_cmp 0
 VMDAC vdda vdda_dac 0
 VMLS vdda vdda_ls 0
-VVDD vdd_l 0 {vddl}
 
 * reference: a bench source with a stiff decoupled output
 VVREF vref_src 0 {vref}

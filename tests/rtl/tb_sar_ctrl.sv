@@ -113,8 +113,11 @@ module tb_sar_ctrl;
         exp_trst = (phase == 25) || (phase <= 3);
         exp_smp  = (phase == 25) || (phase <= 4);
         exp_clkc = (phase % 2 == 0) && (phase >= 6);
-        exp_dp   = (phase >= 5 && phase <= 24) ? exp_trial : '0;
-        exp_dn   = (phase >= 5 && phase <= 24) ? ~exp_trial : '0;
+        // after the last decision the MSB plates keep the code until the fall of cycle 0
+        exp_dp   = (phase >= 5 && phase <= 24) ? exp_trial
+                 : (phase == 25 || phase == 0) ? (exp_trial & 10'b11_1110_0000) : '0;
+        exp_dn   = (phase >= 5 && phase <= 24) ? ~exp_trial
+                 : (phase == 25 || phase == 0) ? (~exp_trial & 10'b11_1110_0000) : '0;
       end
     endcase
     if (PDI !== exp_pdi) fail($sformatf("%s: PDI %b, expected %b", where, PDI, exp_pdi));
@@ -181,7 +184,9 @@ module tb_sar_ctrl;
     comp_now = COMP;
     if (!PD && mode == RUN) begin
       phase = (phase + 1) % 26;
-      if (phase == 5) begin
+      if (phase == 1) begin
+        exp_trial = '0;
+      end else if (phase == 5) begin
         exp_trial = 10'b10_0000_0000;
       end else if (phase >= 7 && phase <= 25) begin
         decided_bit = 12 - (phase - 1) / 2;
@@ -190,7 +195,6 @@ module tb_sar_ctrl;
           exp_trial[decided_bit-1] = 1'b1;
         end else begin
           exp_result    = exp_trial;
-          exp_trial     = '0;
           pending_ready = 1'b1;
         end
       end

@@ -1,0 +1,187 @@
+convert: the whole converter on DC inputs across full scale, transistors and RTL in d_cosim
+* One warm-up conversion at 0 V after power-down release, then 20 DC inputs, each at the centre
+* of a code: 0 V (511), within 3 codes of both ends (2, 1021), and both codes beside the
+* multiples of 32 at 32, 128, 256, 384, 512, 640, 768, 896 and 992. The codes beside 256 and
+* 768 lie half an LSB from the transitions where the DAC's and preamplifier's settling meet.
+* Inputs change half a conversion after each sampling instant, so each is settled when sampled.
+
+.include benches/lib/testbench.sp
+.options method=gear reltol=1e-4
+
+.param tclk = 38.461538n
+.param tconv = {13*tclk}
+* PD falls just after CLK rise 5; TRST falls at the 10th rise after that (see docs/control.md)
+.param tpd = {5n + 5*tclk + 0.5n}
+.param ts0 = {5n + 15*tclk}
+.param tedge = 10n
+
+* Vdiff of each input, in V (code centre (c - 511)/512 at VREF = 1 V)
+.param v0 = 0
+.param v1 = {-509/512}
+.param v2 = {510/512}
+.param v3 = {-480/512}
+.param v4 = {-479/512}
+.param v5 = {-384/512}
+.param v6 = {-383/512}
+.param v7 = {-256/512}
+.param v8 = {-255/512}
+.param v9 = {-128/512}
+.param v10 = {-127/512}
+.param v11 = {0/512}
+.param v12 = {1/512}
+.param v13 = {128/512}
+.param v14 = {129/512}
+.param v15 = {256/512}
+.param v16 = {257/512}
+.param v17 = {384/512}
+.param v18 = {385/512}
+.param v19 = {480/512}
+.param v20 = {481/512}
+
+VVDD vdd_l 0 {vddl}
+VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p {tclk/2 - 100p} {tclk})
+VPD pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
+
+* differential input about the 0.5 V common mode; input k holds from ts(k-1) + tconv/2
+.param vcm = {0.5 + 0}
+.func tk(k) {ts0 + tconv/2 + k*tconv}
+VINP inp_src 0 pwl(0 {vcm + v0/2}
++ {tk(0)} {vcm + v0/2} {tk(0) + tedge} {vcm + v1/2}
++ {tk(1)} {vcm + v1/2} {tk(1) + tedge} {vcm + v2/2}
++ {tk(2)} {vcm + v2/2} {tk(2) + tedge} {vcm + v3/2}
++ {tk(3)} {vcm + v3/2} {tk(3) + tedge} {vcm + v4/2}
++ {tk(4)} {vcm + v4/2} {tk(4) + tedge} {vcm + v5/2}
++ {tk(5)} {vcm + v5/2} {tk(5) + tedge} {vcm + v6/2}
++ {tk(6)} {vcm + v6/2} {tk(6) + tedge} {vcm + v7/2}
++ {tk(7)} {vcm + v7/2} {tk(7) + tedge} {vcm + v8/2}
++ {tk(8)} {vcm + v8/2} {tk(8) + tedge} {vcm + v9/2}
++ {tk(9)} {vcm + v9/2} {tk(9) + tedge} {vcm + v10/2}
++ {tk(10)} {vcm + v10/2} {tk(10) + tedge} {vcm + v11/2}
++ {tk(11)} {vcm + v11/2} {tk(11) + tedge} {vcm + v12/2}
++ {tk(12)} {vcm + v12/2} {tk(12) + tedge} {vcm + v13/2}
++ {tk(13)} {vcm + v13/2} {tk(13) + tedge} {vcm + v14/2}
++ {tk(14)} {vcm + v14/2} {tk(14) + tedge} {vcm + v15/2}
++ {tk(15)} {vcm + v15/2} {tk(15) + tedge} {vcm + v16/2}
++ {tk(16)} {vcm + v16/2} {tk(16) + tedge} {vcm + v17/2}
++ {tk(17)} {vcm + v17/2} {tk(17) + tedge} {vcm + v18/2}
++ {tk(18)} {vcm + v18/2} {tk(18) + tedge} {vcm + v19/2}
++ {tk(19)} {vcm + v19/2} {tk(19) + tedge} {vcm + v20/2})
+VINN inn_src 0 pwl(0 {vcm - v0/2}
++ {tk(0)} {vcm - v0/2} {tk(0) + tedge} {vcm - v1/2}
++ {tk(1)} {vcm - v1/2} {tk(1) + tedge} {vcm - v2/2}
++ {tk(2)} {vcm - v2/2} {tk(2) + tedge} {vcm - v3/2}
++ {tk(3)} {vcm - v3/2} {tk(3) + tedge} {vcm - v4/2}
++ {tk(4)} {vcm - v4/2} {tk(4) + tedge} {vcm - v5/2}
++ {tk(5)} {vcm - v5/2} {tk(5) + tedge} {vcm - v6/2}
++ {tk(6)} {vcm - v6/2} {tk(6) + tedge} {vcm - v7/2}
++ {tk(7)} {vcm - v7/2} {tk(7) + tedge} {vcm - v8/2}
++ {tk(8)} {vcm - v8/2} {tk(8) + tedge} {vcm - v9/2}
++ {tk(9)} {vcm - v9/2} {tk(9) + tedge} {vcm - v10/2}
++ {tk(10)} {vcm - v10/2} {tk(10) + tedge} {vcm - v11/2}
++ {tk(11)} {vcm - v11/2} {tk(11) + tedge} {vcm - v12/2}
++ {tk(12)} {vcm - v12/2} {tk(12) + tedge} {vcm - v13/2}
++ {tk(13)} {vcm - v13/2} {tk(13) + tedge} {vcm - v14/2}
++ {tk(14)} {vcm - v14/2} {tk(14) + tedge} {vcm - v15/2}
++ {tk(15)} {vcm - v15/2} {tk(15) + tedge} {vcm - v16/2}
++ {tk(16)} {vcm - v16/2} {tk(16) + tedge} {vcm - v17/2}
++ {tk(17)} {vcm - v17/2} {tk(17) + tedge} {vcm - v18/2}
++ {tk(18)} {vcm - v18/2} {tk(18) + tedge} {vcm - v19/2}
++ {tk(19)} {vcm - v19/2} {tk(19) + tedge} {vcm - v20/2})
+
+.save v(vdda) v(inp) v(inn) v(xdut.trst_l) v(drdy)
++ v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xdut.xana.topp) v(xdut.xana.topn) v(xdut.xana.xdacp.br) v(xdut.xana.xdacn.br)
+
+.tran 100p {ts0 + 20*tconv + 12*tclk} 0 1n
+
+.control
+run
+let nconv = 21
+let vhalf = v(vdda)[0]/2
+let vsup = v(vdda)[0]
+let weight = vector(10)
+let weight = 2^weight
+let worst = 0
+let worst_t = 0
+let k = 1
+while k < nconv
+  let n = k + 1
+  meas tran ts when v(xdut.trst_l)=$&vhalf fall=$&n
+  meas tran tr when v(drdy)=$&vhalf rise=$&n
+  if tr < ts
+    echo "ERROR: conversion $&k: DRDY came before its sampling instant"
+    quit 1
+  end
+  meas tran vp find v(inp) at=$&ts
+  meas tran vn find v(inn) at=$&ts
+  let ideal = floor(512*(vp - vn)/1.0 + 511.5)
+  if ideal < 0
+    let ideal = 0
+  end
+  if ideal > 1023
+    let ideal = 1023
+  end
+  meas tran b9 find v(dout9) at=$&tr
+  meas tran b8 find v(dout8) at=$&tr
+  meas tran b7 find v(dout7) at=$&tr
+  meas tran b6 find v(dout6) at=$&tr
+  meas tran b5 find v(dout5) at=$&tr
+  meas tran b4 find v(dout4) at=$&tr
+  meas tran b3 find v(dout3) at=$&tr
+  meas tran b2 find v(dout2) at=$&tr
+  meas tran b1 find v(dout1) at=$&tr
+  meas tran b0 find v(dout0) at=$&tr
+  let code = 512*(b9 gt vhalf) + 256*(b8 gt vhalf) + 128*(b7 gt vhalf) + 64*(b6 gt vhalf)
+  let code = code + 32*(b5 gt vhalf) + 16*(b4 gt vhalf) + 8*(b3 gt vhalf) + 4*(b2 gt vhalf)
+  let code = code + 2*(b1 gt vhalf) + (b0 gt vhalf)
+  let err = abs(code - ideal)
+  if err gt worst
+    let worst = err
+  end
+  if ideal = 255 | ideal = 256 | ideal = 767 | ideal = 768
+    if err gt worst_t
+      let worst_t = err
+    end
+  end
+  echo "input $&k: ideal $&ideal, code $&code"
+  let k = k + 1
+end
+
+* node excursions past the rails over every conversion after wake-up
+meas tran t0 when v(xdut.trst_l)=$&vhalf fall=1
+meas tran tpmax max v(xdut.xana.topp) from=$&t0
+meas tran tpmin min v(xdut.xana.topp) from=$&t0
+meas tran tnmax max v(xdut.xana.topn) from=$&t0
+meas tran tnmin min v(xdut.xana.topn) from=$&t0
+meas tran bpmax max v(xdut.xana.xdacp.br) from=$&t0
+meas tran bpmin min v(xdut.xana.xdacp.br) from=$&t0
+meas tran bnmax max v(xdut.xana.xdacn.br) from=$&t0
+meas tran bnmin min v(xdut.xana.xdacn.br) from=$&t0
+let highs = vector(4)
+let highs[0] = tpmax
+let highs[1] = tnmax
+let highs[2] = bpmax
+let highs[3] = bnmax
+let lows = vector(4)
+let lows[0] = tpmin
+let lows[1] = tnmin
+let lows[2] = bpmin
+let lows[3] = bnmin
+let hi_v = vecmax(highs)
+let lo_v = vecmin(lows)
+let exc = hi_v - vsup
+if -lo_v gt exc
+  let exc = -lo_v
+end
+if exc lt 0
+  let exc = 0
+end
+let exc_mv = 1000*exc
+echo "code_error_lsb = $&worst"
+echo "transition_error_lsb = $&worst_t"
+echo "node_excursion_mv = $&exc_mv"
+echo "node_max_v = $&hi_v"
+echo "node_min_v = $&lo_v"
+quit 0
+.endc
+.end

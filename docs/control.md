@@ -18,7 +18,14 @@ Paths between the two domains are half-cycle paths (19.2 ns).
 Tracking runs from the fall of cycle 12 to the rise of cycle 2 (2.5 T). TRST falls at the rise
 of cycle 2, and this is the sampling instant. SMP falls half a cycle later, and on that same
 fall the MSB trial goes out (DP = 10_0000_0000, DN = 01_1111_1111). DN is the complement of
-DP during a conversion, and both are zero while tracking.
+DP during a conversion. When tracking starts at the fall of cycle 12, the LSB bits (4 to 0)
+drop to zero at once, while the bridge node still floats at the level those plates raised it
+to, so it falls back to about VSS. The MSB bits (9 to 5) keep the final code for one more
+cycle and drop at the fall of cycle 0, after SMP has tri-stated their drivers. The sampling
+switches then take each MSB plate from a level whose weighted sum already matches the input,
+so the tops stay near VCMT while TRST reconnects them. Clearing every bit on the edge on which
+SMP rises pulled the tops 0.18 V below VSS, and clearing them all a cycle later pulled the
+bridge nodes 0.8 V below it (docs/failures.md).
 
 CLKC is CLK gated by an enable that changes only just after CLK falls, so it cannot glitch.
 It rises at the rises of cycles 3 to 12. The comparator decides on that rise, and the SR latch
@@ -56,8 +63,9 @@ The parameter NWAIT (default 8, legal 1 to 10) sets the wake-up wait.
 
 | edge | what changes |
 |---|---|
-| fall of cycle 12 | CLKC falls, DOUT loaded (bit 0 decided on this edge), DP = DN = 0, TRST and SMP rise |
+| fall of cycle 12 | CLKC falls, DOUT loaded (bit 0 decided on this edge), TRST and SMP rise, DP and DN bits 4 to 0 cleared, bits 9 to 5 keep the final code |
 | rise of cycle 0 | DRDY rises after a completed conversion |
+| fall of cycle 0 | DP = DN = 0 (bits 9 to 5 cleared) |
 | rise of cycle 1 | DRDY falls |
 | rise of cycle 2 | TRST falls (sampling instant) |
 | fall of cycle 2 | SMP falls, MSB trial on DP and DN |
