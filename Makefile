@@ -10,6 +10,7 @@ all: cosim
 # the main job: DC inputs converted on transistors at typical
 sim: cosim
 	signoff sim $(CONFIG) convert --corner tt
+	@grep '^input' $(BUILD)/signoff/bansar.sim.convert/spec/convert/tt/run.log
 
 # what CI runs: every build, then the whole sign-off, then the open items
 test: cosim rtl-test

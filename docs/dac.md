@@ -1,0 +1,161 @@
+# DAC and sampling switches
+
+Each side of the converter has one `cdac` (spice/cdac.sp): a bridged capacitor array of
+cap_cmim units, the bottom-plate sampling switches (`tg`, spice/tg.sp), the top-plate and
+bridge-node resets, and one driver on VREF for each bottom plate. The two sides share VCMT
+and the comparator. The input is sampled on the bottom plates. TOP is released first, when TRST
+falls at a CLK rise, and that edge is the sampling instant. SMP falls half a cycle later, and
+only then do the drivers take the MSB trial.
+
+Every figure below comes from one of two benches: `alpha` (benches/alpha.sp, one side loaded by
+the real comparator and srlatch, VCMT from spice/bias.sp) and `sampling` (benches/sampling.sp,
+both sides and the comparator, as in the converter). The runs were made with
+`signoff sim signoff/bansar.toml BENCH --corner CORNER` at each corner. They are schematic
+simulations with estimated wire loads.
+
+## Capacitor array
+
+| part | value | plates |
+|---|---|---|
+| unit Cu | cap_cmim 4 x 4 um, 24.6 fF typical (16 um2 at 1.5 fF/um2 plus 0.64 fF of edge) | |
+| MSB segment, top on TOP | 16, 8, 4, 2, 1 Cu | D9..D5, sampled |
+| extra unit, top on TOP | 1 Cu | sampled, then VSS |
+| LSB segment, top on the bridge node BR | 16, 8, 4, 2, 1 Cu | D4..D0, at VSS while sampling |
+| termination, on BR | 1 Cu | always VSS |
+| bridge Cb, TOP to BR | cap_cmim 4.08 x 4.08 um, 25.6 fF typical | |
+
+The sampled capacitance is Cs = 32 Cu, so the full scale stays 2.0 Vpp. Every unit is its own
+instance, so a mismatch run draws each one.
+
+The unit is set by the top-plate attenuation. TOP also carries the extra unit, the LSB segment
+through the bridge (about 1 Cu), the reset switch, the wire and the comparator's input, whose
+capacitance follows the input pair's operating point. With 4 x 4 um units alpha stays near 0.9
+at every corner, and the sampled capacitance is 711 fF even at the low capacitor corner (bcs).
+
+The bridge follows from the weight of an LSB unit. A unit of the LSB segment moves TOP by Cb / (CL + Cb) of
+what an MSB unit does, where CL is all that loads BR to ground: the 32 LSB-side units and BR's
+wire. Binary weights need 1/32, so Cb = (32 Cu + C_BR) / 31. A load on BR to ground therefore
+makes Cb larger by C_BR / 31. Only a capacitance in parallel with Cb, from BR to TOP, would be
+taken off it. With C_BR estimated at 6 fF, Cb is 25.6 fF, about 1.04 Cu. The segment boundary
+error that `alpha` measures (seg_err_lsb: the D5 step against D4..D0 plus one D0 step) is within
+0.033 LSB at every corner. It is largest at the capacitor corners, because the edge capacitance
+of the units does not scale with the area.
+
+Wire loads are plain capacitors in the netlist until the block is drawn:
+
+| node | estimate | basis |
+|---|---|---|
+| TOP | 15 fF | about 300 um of TopMetal1 and Metal5 at 0.05 fF/um over the 33 MSB-side units and Cb, and on to the comparator |
+| BR | 6 fF | about 120 um over the LSB units, the bottom plate of Cb and the drain of the bridge reset |
+| each bottom plate | 1.5 fF a unit | its Metal5 plate and about 10 um of lower metal to the switches |
+| NW (reset PMOS well) | 10 fF | about 60 um2 of well to substrate |
+
+## Sampling switch
+
+At ss_cold the two devices of a transmission gate only just meet near 0.6 V. Below it the NMOS
+conducts and the PMOS is off, above it the reverse. The kit's reverse short-channel effect helps
+the NMOS: at 0.5 um its threshold at ss_cold, with 0.6 V on the source, is about 0.45 V against
+0.59 V at 0.13 um. Beyond about 0.5 um the mobility loss outweighs the lower threshold. For the
+PMOS, 0.3 um and twice the NMOS width come within a few percent of the least peak resistance
+for the total width. These device figures come from operating-point sweeps of single devices,
+which are not kept as benches. Even so, the tau of a unit at 0.6 V is about nine times that at
+0 V, and no width ratio flattens it. The spread limit (0.3 ns) therefore sets the width, not the
+tau limit (2 ns). The switch of a unit is NMOS 1.6/0.5 um and PMOS 3.2/0.3 um, and its peak tau
+is 0.27 ns at ss_cold (tg_tau_max_ns). Every plate's switch is that
+unit scaled with the plate, in fingers of the same width, so all plates share one tau
+(plate_skew_ns stays under 0.01 ns).
+
+The `sampling` bench ramps INP from 0 to 1 V at 10 mV/ns through 100 ohm. The tau at a level is
+the delay from the VIN pin to the plate, weighted by each plate's share of Cs.
+
+| figure (sampling) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tau at 0.05 V, ns | 0.036 | 0.030 | 0.051 | 0.039 |
+| tau at 0.25 V, ns | 0.048 | 0.055 | 0.088 | 0.047 |
+| tau at 0.5 V, ns | 0.088 | 0.191 | 0.196 | 0.066 |
+| tau at 0.75 V, ns | 0.111 | 0.144 | 0.159 | 0.070 |
+| tau at 0.95 V, ns | 0.071 | 0.070 | 0.088 | 0.065 |
+| tau_max_ns | 0.111 | 0.275 | 0.216 | 0.070 |
+| tau_spread_ns | 0.074 | 0.246 | 0.165 | 0.031 |
+| track_err_lsb | 0.036 | 0.211 | 0.180 | 0.018 |
+
+The tracking error is an estimate from those taus. Each side lags by tau(v) times its slope.
+The other side's input is 1 - v, so the differential lag is (tau(v) + tau(1 - v)) dv/dt. The
+part at mid-scale is a fixed delay. What is left is taken at the levels that a -1 dBFS,
+0.97 MHz sine crosses. The limit is 0.25 LSB.
+
+## Top-plate reset
+
+At ss_cold VCMT is about 0.61 V, where an NMOS with its gate at 1.08 V and a PMOS with its gate at
+VSS both have little overdrive. The reset switch is a transmission gate of long devices (NMOS
+4/1 um, PMOS 8/1 um). Its PMOS sits in a well of its own that follows TRST. While resetting, the
+well is on VCMT, so the PMOS has no body effect and keeps 0.18 V of overdrive at ss_cold. With
+the well on VDDA it would have about 0.11 V (device sweep). During the conversion the well is on
+VDDA. A first version left
+the well on VCMT. At ff_hot its drain junction then conducted with TOP 0.45 V above VCMT, and
+TOP fell by 2 mV over a conversion (1.25 LSB). With the switched well the worst droop is 0.15 LSB.
+
+The bridge node is reset by a minimum NMOS to VSS, which leaks least when off.
+
+| figure (sampling) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| vcmt_v, from spice/bias.sp | 0.600 | 0.612 | 0.649 | 0.594 |
+| rst_ov_p_mv, reset PMOS overdrive at VCMT | 248 | 184 | 284 | 322 |
+| rst_ov_n_mv, reset NMOS overdrive at VCMT | 284 | 65 | 103 | 495 |
+| top_droop_lsb, one TOP held 423 ns at the MSB trial, input 0 or 1 V | 0.022 | 0.001 | 0.080 | 0.149 |
+| reset_residual_lsb, TOPP - TOPN after 2.5 cycles of track | 0 | 0 | 0.0001 | 0 |
+
+## Plate drivers and timing
+
+Each plate is driven by an inverter whose source is VREF, with its two gates split. The pull-up
+gate is NAND(Dk, SMPXB) and the pull-down gate is NOR(Dk, SMPX). SMPX is high while SMP or a
+copy delayed by about 1 ns is high, and the tgs conduct only while both are high. So the tg
+opens before a driver closes, and the driver opens before the tg closes. The LSB plates, which
+sit at VSS while sampling, have plain inverters on VREF. Drivers are scaled per unit (PMOS 0.3
+um, NMOS 0.15 um, minimum length). Their off pull-up sits with its gate at VDDA, above its VREF
+source, so it leaks picoamperes. This needs no header switch on VREF.
+
+| figure (alpha) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| alpha | 0.903 | 0.903 | 0.893 | 0.898 |
+| cs_ff | 788 | 865 | 865 | 711 |
+| ctop_ff | 873 | 958 | 969 | 792 |
+| drv_tau_ns, B9 from 2 % to 63 % of VREF | 0.40 | 0.52 | 0.52 | 0.30 |
+| settle_ns, D9 edge to TOP within 0.25 LSB | 6.3 | 8.6 | 2.0 | 5.3 |
+| bbm_ns, tg off to pull-down on | 0.71 | 0.82 | 1.10 | 0.59 |
+| mbb_ns, pull-down off to tg on | 0.76 | 0.90 | 1.19 | 0.63 |
+| br_max_v, br_min_v | 0.944, -0.020 | 0.944, -0.018 | 0.943, -0.017 | 0.939, -0.022 |
+| seg_err_lsb | 0.010 | -0.009 | -0.019 | 0.033 |
+| gain_err_lsb, D9 step against half the sampled swing | 0.077 | 0.072 | 0.196 | 0.024 |
+
+The settling limit is T/2 less 3 ns, 16.2 ns. The slow tail after a 0.45 V MSB step comes from
+the comparator's preamplifier outputs settling through its input capacitance. alpha is taken
+from two samples 0.5 V apart that are read at the MSB trial, each against TOP's own level at its
+sampling instant. Cs is the charge that VCMT delivers through the reset switch while the tracked
+input steps by 0.5 V, and Ctop = Cs / alpha.
+
+## Power-down
+
+In power-down the logic holds SMP low, TRST high and every Dk low. Every plate and BR then sit at
+VSS and every VREF pull-up is off with its gate at VDDA.
+
+| figure (alpha, mean over 200 ns in power-down) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ipd_vref_na | 0.0002 | -0.0001 | 0.085 | -0.028 |
+| ipd_vdda_na | 1.3 | 0.14 | 1.5 | 28 |
+| ipd_vin_na, input at 0.75 V | 11 | 0.015 | 31 | 510 |
+
+At ff_hot the VREF figure is a junction current of about 28 pA flowing back into VREF. At the
+crossing of the fast corner with 85 C and 1.08 V, where the pull-up gates sit only 0.08 V above
+VREF, it is 8.2 nA (`--corner ff_hot --at vdd=1.08`). The VDDA leakage is that of the gates that
+set the switch phases. The devices that are off in power-down are minimum-length NMOS (least
+off-current for this kit's NMOS) or PMOS of 0.3 um or longer (PMOS off-current falls with
+length). The input current is not part of the power-down figure. The off sampling NMOS (51 um
+at 0.5 um a side) pass it from the input source into the grounded plates.
+
+## Not yet run
+
+No mismatch run has been made of the DAC. The cap_cmim units carry mm_ok=1, so the segment
+boundary over 30 fixed-seed samples can be run as soon as a bench asks for samples. The block is
+not drawn, so every wire load above is an estimate, and Cb must be set again against the
+extracted load on BR.
