@@ -2,6 +2,34 @@
 
 Each entry says what failed, why, and what fixed it.
 
+## Comparator and bias
+
+- **The bias drew 30.9 uA at tt, over its 30 uA budget, and VCMT sat at 0.643 V.** The
+  weak-inversion NMOS mirror that feeds the PMOS diode sees 0.57 V of VDS against 0.27 V on the
+  IREF diode, and drain-induced barrier lowering added about 20 %, which the 4x PMOS mirror
+  multiplied. Fix: the VCMT mirror went from 4 to 3 PMOS units, the VCMT diode from 1 um to
+  0.95 um wide, and the decoupling from 2 pF to 1 pF, which also speeds the wake-up (24.8 uA,
+  0.600 V at tt, bias_settle).
+
+## DAC and sampling switch
+
+- **A sampling switch sized for tau alone missed the spread.** At ss_cold the transmission
+  gate's resistance at 0.6 V is about nine times that at 0 V, and no width ratio flattens it.
+  Fix: the width is set by the 0.3 ns spread, which leaves a peak tau of about 0.27 ns.
+- **The top-plate reset lacked overdrive at ss_cold.** With its PMOS well on VDDA, the better
+  device had about 0.11 V of overdrive at VCMT, short of 150 mV. With the well on VCMT the
+  overdrive was 0.18 V, but at ff_hot the PMOS drain junction conducted with TOP 0.45 V above
+  VCMT and TOP drooped 1.25 LSB over a conversion. Fix: the reset PMOS has a well of its own,
+  switched by TRST to VCMT while resetting and to VDDA while converting (184 mV, 0.15 LSB).
+- **A one-sided bench showed a 1.8 LSB reset residual at ss_cold.** One side's charge dump
+  pulled VCMT down to 0.26 V, and it took about 90 ns to recover. In the converter the two sides
+  dump opposite charges, so the sampling bench runs both sides into one comparator and the
+  residual is zero.
+- **The DAC drew 66 nA a side from VDDA in power-down at ff_hot.** A delay chain of long NMOS
+  devices leaked about 19 nA/um, and wide minimum-length PMOS devices added to it. Fix: short,
+  narrow NMOS devices, and PMOS devices of 0.3 um or longer where they are off in power-down
+  (28 nA).
+
 ## Conversion control and co-simulation
 
 - **A 35-bit output port hung ngspice.** The Icarus shim of d_cosim carries at most 32 bits a
