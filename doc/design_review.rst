@@ -34,8 +34,11 @@ the results of their tests are in docs/review.md.
        stepped from 250 mV only, and no row converted inputs beside those transitions.
      - High
      - comp_delay steps from a 0.5 V residue of the opposite sign, through a 1 kohm and 0.5 pF
-       source per side like the DAC's tops. The half cycle is shared as logic and level
-       shifters 1 ns, DAC settling to 0.25 LSB 14 ns, preamplifier 3 ns, leaving the rest.
+       source per side like the DAC's tops. In the half cycle from the DAC step to CLKC's rise,
+       the measured DAC settling to 0.25 LSB, with the preamplifier's input as load, takes at
+       most 8.6 ns (ss_cold). The comparator's delay at 1 mV after the 0.5 V residue takes at
+       most 1.9 ns (ss_cold) of the next half cycle. The logic and level shifter delays are not
+       measured apart; the transition row runs them all together.
      - convert: transition_error_lsb, the largest code error on the inputs half an LSB either
        side of the 256 and 768 transitions, at most 1 LSB at every corner, on transistors.
    * - S3

@@ -54,8 +54,12 @@ XD2 s1 s2 VDDA VSS cdac_inv wn=0.15u wp=0.3u l_p=1u
 XD3 s2 s3 VDDA VSS cdac_inv wn=0.15u wp=0.3u l_p=1u
 XD4 s3 SMPD VDDA VSS cdac_inv wn=0.15u wp=0.3u l_p=1u
 XNEN SMP SMPD ENI VDDA VSS cdac_nand2 wn=1u wp=1u
-XEN ENI EN VDDA VSS cdac_inv wn=2u wp=4u l_p=0.3u     $ 51 um of tg NMOS gate, about 0.3 pF; PMOS off in power-down
-XENB EN ENB VDDA VSS cdac_inv wn=1u wp=4u             $ 102 um of tg PMOS gate, about 0.35 pF; NMOS off in power-down
+* The tgs turn on slowly and off fast. At a track start the plates step from the last code's
+* levels to the new input, up to a full swing, and the top-plate reset (several ns at ss_hot)
+* cannot follow a sub-ns step, so TOP was kicked by alpha times the step, to 147 mV past VDDA.
+* A weak turn-on edge lets the reset keep TOP near VCMT, and the turn-off edge stays fast.
+XEN ENI EN VDDA VSS cdac_inv wn=2u wp=0.3u l_p=0.5u   $ turn-on: weak long PMOS into 0.3 pF of tg NMOS gate; off in power-down
+XENB EN ENB VDDA VSS cdac_inv wn=0.3u l_n=0.5u wp=4u  $ turn-on: weak long NMOS into 0.35 pF of tg PMOS gate; off in power-down
 XNX SMP SMPD SMPXB VDDA VSS cdac_nor2 wn=0.15u
 XIX SMPXB SMPX VDDA VSS cdac_inv wn=0.3u wp=0.6u l_p=0.3u
 

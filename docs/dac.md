@@ -115,6 +115,17 @@ sit at VSS while sampling, have plain inverters on VREF. Drivers are scaled per 
 um, NMOS 0.15 um, minimum length). Their off pull-up sits with its gate at VDDA, above its VREF
 source, so it leaks picoamperes. This needs no header switch on VREF.
 
+The tgs turn on slowly and off fast. At a track start the plates step from the last code's
+levels to the new input, which can be nearly a full swing between two samples of a signal near
+Nyquist. The top-plate reset takes a few ns to pull TOP back, so with a sub-ns plate edge TOP
+followed alpha times the step first. Its EN and ENB inverters therefore have a weak, 0.5 um long
+device on the turn-on side and a strong one on the turn-off side. With this, the highest a top
+goes is its level at the MSB trial of a full-scale input, VCMT + alpha VREF/2 (convert,
+node_max_v 1.096 V at ss_hot, 16 mV past VDDA). The turn-off edge, which has to open the tg
+before a plate driver closes, is as fast as before. The weakly held gates follow the input a
+little through the channel, so the rising-ramp tau in the sampling bench fell at ss_cold (0.19
+to 0.14 ns at 0.5 V) and the falling one rose (tau_fall_max_ns 0.263 to 0.280 ns).
+
 | figure (alpha) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | alpha | 0.903 | 0.903 | 0.893 | 0.898 |

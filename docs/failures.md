@@ -60,3 +60,11 @@ Each entry says what failed, why, and what fixed it.
   fall of cycle 12, while the bridge node still floats at the level they raised it to, and the
   MSB bits a cycle later, after SMP has tri-stated their drivers; the sampling switches take
   the MSB plates from a level whose weighted sum already matches the input.
+- **TOP went 147 mV past VDDA at ss_hot** (convert, first run at every corner; 51 mV at tt,
+  94 mV at ss_cold, 30 mV at ff_hot). At each track start the sampling tgs switched on within a
+  nanosecond, so the MSB plates stepped from the last code's levels to the next input, a near
+  full swing between the two ends of the range. The top-plate reset needs a few ns, so TOPN rose
+  by alpha times the step to 1.23 V, where the reset PMOS's drain junction to its well (then on
+  VCMT) clamped it. Fix: the inverters that drive the tg gates turn them on through a weak 0.5 um
+  long device and off through the strong one, so the plates move slowly enough for the reset to
+  hold TOP (16.5 mV past the rails at ss_hot, 29.5 mV at ff_hot, codes unchanged).

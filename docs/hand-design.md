@@ -136,6 +136,11 @@ with the same gm, leave more of the disturbance at the end of the track. The VDD
 diode sees 0.57 V of VDS against 0.27 V on the IREF diode, and in weak inversion that adds about
 20 %.
 
+The bias is a plain mirror of the bench's IREF, not a self-biased reference, and no block in
+bansar closes a loop around an amplifier. So there is no start-up state to rule out and no loop
+stability to show. The only start-up is the wake-up after PD, which bias_settle and wakeup
+measure.
+
 ## Sizes
 
 | device | W/L (um) | reason |
