@@ -59,7 +59,7 @@ XNEN SMP SMPD ENI VDDA VSS cdac_nand2 wn=1u wp=1u
 * cannot follow a sub-ns step, so TOP was kicked by alpha times the step, to 147 mV past VDDA.
 * A weak turn-on edge lets the reset keep TOP near VCMT, and the turn-off edge stays fast.
 XEN ENI EN VDDA VSS cdac_inv wn=2u wp=0.3u l_p=0.5u   $ turn-on: weak long PMOS into 0.3 pF of tg NMOS gate; off in power-down
-XENB EN ENB VDDA VSS cdac_inv wn=0.3u l_n=0.5u wp=4u  $ turn-on: weak long NMOS into 0.35 pF of tg PMOS gate; off in power-down
+XENB EN ENB VDDA VSS cdac_inv wn=0.3u l_n=0.5u wp=4u  $ turn-on: weak long NMOS into 0.35 pF of tg PMOS gate; off in power-down; leaks 2 nA more than a short one at ff_hot
 XNX SMP SMPD SMPXB VDDA VSS cdac_nor2 wn=0.15u
 XIX SMPXB SMPX VDDA VSS cdac_inv wn=0.3u wp=0.6u l_p=0.3u
 

@@ -9,9 +9,9 @@ only then do the drivers take the MSB trial.
 
 Every figure below comes from one of two benches: `alpha` (benches/alpha.sp, one side loaded by
 the real comparator and srlatch, VCMT from spice/bias.sp) and `sampling` (benches/sampling.sp,
-both sides and the comparator, as in the converter). The runs were made with
-`signoff sim signoff/bansar.toml BENCH --corner CORNER` at each corner. They are schematic
-simulations with estimated wire loads.
+both sides and the comparator, as in the converter). The figures are from the whole sign-off
+run `signoff run signoff/bansar.toml` at commit 89e8db5. They are schematic simulations with
+estimated wire loads.
 
 ## Capacitor array
 
@@ -70,19 +70,23 @@ the delay from the VIN pin to the plate, weighted by each plate's share of Cs.
 
 | figure (sampling) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| tau at 0.05 V, ns | 0.036 | 0.030 | 0.051 | 0.039 |
-| tau at 0.25 V, ns | 0.048 | 0.055 | 0.088 | 0.047 |
-| tau at 0.5 V, ns | 0.088 | 0.191 | 0.196 | 0.066 |
-| tau at 0.75 V, ns | 0.111 | 0.144 | 0.159 | 0.070 |
-| tau at 0.95 V, ns | 0.071 | 0.070 | 0.088 | 0.065 |
-| tau_max_ns | 0.111 | 0.275 | 0.216 | 0.070 |
-| tau_spread_ns | 0.074 | 0.246 | 0.165 | 0.031 |
-| track_err_lsb | 0.036 | 0.211 | 0.180 | 0.018 |
+| tau at 0.05 V, ns | 0.033 | 0.027 | 0.045 | 0.035 |
+| tau at 0.25 V, ns | 0.045 | 0.049 | 0.077 | 0.045 |
+| tau at 0.5 V, ns | 0.076 | 0.136 | 0.153 | 0.061 |
+| tau at 0.75 V, ns | 0.103 | 0.155 | 0.171 | 0.066 |
+| tau at 0.95 V, ns | 0.074 | 0.072 | 0.092 | 0.065 |
+| tau_max_ns | 0.103 | 0.267 | 0.195 | 0.066 |
+| tau_spread_ns | 0.070 | 0.241 | 0.150 | 0.031 |
+| tau_fall_max_ns, falling ramp | 0.120 | 0.280 | 0.245 | 0.074 |
+| track_err_lsb | 0.015 | 0.116 | 0.105 | 0.014 |
 
 The tracking error is an estimate from those taus. Each side lags by tau(v) times its slope.
 The other side's input is 1 - v, so the differential lag is (tau(v) + tau(1 - v)) dv/dt. The
 part at mid-scale is a fixed delay. What is left is taken at the levels that a -1 dBFS,
-0.97 MHz sine crosses. The limit is 0.25 LSB.
+0.97 MHz sine crosses. The limit is 0.25 LSB. The estimate uses the rising ramp only. Since the tg
+gates are held by weak devices (see the plate drivers below), they follow the input a little, so
+the rising taus are lower and the falling ones higher than with a hard-driven gate. An estimate
+from the falling taus is not made yet.
 
 ## Top-plate reset
 
@@ -102,7 +106,7 @@ The bridge node is reset by a minimum NMOS to VSS, which leaks least when off.
 | vcmt_v, from spice/bias.sp | 0.600 | 0.612 | 0.649 | 0.594 |
 | rst_ov_p_mv, reset PMOS overdrive at VCMT | 248 | 184 | 284 | 322 |
 | rst_ov_n_mv, reset NMOS overdrive at VCMT | 284 | 65 | 103 | 495 |
-| top_droop_lsb, one TOP held 423 ns at the MSB trial, input 0 or 1 V | 0.022 | 0.001 | 0.080 | 0.149 |
+| top_droop_lsb, one TOP held 423 ns at the MSB trial, input 0 or 1 V | 0.022 | 0.001 | 0.081 | 0.149 |
 | reset_residual_lsb, TOPP - TOPN after 2.5 cycles of track | 0 | 0 | 0.0001 | 0 |
 
 ## Plate drivers and timing
@@ -133,11 +137,11 @@ to 0.14 ns at 0.5 V) and the falling one rose (tau_fall_max_ns 0.263 to 0.280 ns
 | ctop_ff | 873 | 958 | 969 | 792 |
 | drv_tau_ns, B9 from 2 % to 63 % of VREF | 0.40 | 0.52 | 0.52 | 0.30 |
 | settle_ns, D9 edge to TOP within 0.25 LSB | 6.3 | 8.6 | 2.0 | 5.3 |
-| bbm_ns, tg off to pull-down on | 0.71 | 0.82 | 1.10 | 0.59 |
-| mbb_ns, pull-down off to tg on | 0.76 | 0.90 | 1.19 | 0.63 |
+| bbm_ns, tg off to pull-down on | 0.79 | 0.94 | 1.21 | 0.65 |
+| mbb_ns, pull-down off to tg on | 1.81 | 2.25 | 2.94 | 1.49 |
 | br_max_v, br_min_v | 0.944, -0.020 | 0.944, -0.018 | 0.943, -0.017 | 0.939, -0.022 |
 | seg_err_lsb | 0.010 | -0.009 | -0.019 | 0.033 |
-| gain_err_lsb, D9 step against half the sampled swing | 0.077 | 0.072 | 0.196 | 0.024 |
+| gain_err_lsb, D9 step against half the sampled swing | 0.086 | 0.076 | 0.207 | 0.038 |
 
 The settling limit is T/2 less 3 ns, 16.2 ns. The slow tail after a 0.45 V MSB step comes from
 the comparator's preamplifier outputs settling through its input capacitance. alpha is taken
@@ -153,7 +157,7 @@ VSS and every VREF pull-up is off with its gate at VDDA.
 | figure (alpha, mean over 200 ns in power-down) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | ipd_vref_na | 0.0002 | -0.0001 | 0.085 | -0.028 |
-| ipd_vdda_na | 1.3 | 0.14 | 1.5 | 28 |
+| ipd_vdda_na | 1.3 | 0.14 | 1.5 | 30 |
 | ipd_vin_na, input at 0.75 V | 11 | 0.015 | 31 | 510 |
 
 At ff_hot the VREF figure is a junction current of about 28 pA flowing back into VREF. At the
@@ -161,8 +165,10 @@ crossing of the fast corner with 85 C and 1.08 V, where the pull-up gates sit on
 VREF, it is 8.2 nA (`--corner ff_hot --at vdd=1.08`). The VDDA leakage is that of the gates that
 set the switch phases. The devices that are off in power-down are minimum-length NMOS (least
 off-current for this kit's NMOS) or PMOS of 0.3 um or longer (PMOS off-current falls with
-length). The input current is not part of the power-down figure. The off sampling NMOS (51 um
-at 0.5 um a side) pass it from the input source into the grounded plates.
+length). The exception is the weak 0.5 um NMOS in ENB's inverter, which is there for the slow
+turn-on and raised ipd_vdda_na at ff_hot from 28 to 30 nA. The input current is not part of the
+power-down figure. The off sampling NMOS (51 um at 0.5 um a side) pass it from the input source
+into the grounded plates.
 
 ## Not yet run
 
