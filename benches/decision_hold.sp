@@ -12,15 +12,18 @@ decision_hold: the decision latch keeps COMP through the comparator's reset
 .options method=gear reltol=1e-4
 
 .param tclk = 38.461538n
+
+* logic supply, the analog one unless a run sets it apart
+.param vddl = {vdd}
 VDDA vdda 0 {vdd}
-VDDL vddl 0 {vdd}
+VDDL vddl 0 {vddl}
 VIREFSUP irefsup 0 {1.2 + 0}
 IIREF irefsup iref 10u
 VPD pdi 0 {0 + 0}
 XBIAS iref pdi vbn vcmt vdda 0 bias
 
 * CLKC through the phase level shifter, as in the macro
-VCLK clk_src 0 pulse(0 {vdd} 20n 100p 100p {tclk/2 - 100p} {tclk})
+VCLK clk_src 0 pulse(0 {vddl} 20n 100p 100p {tclk/2 - 100p} {tclk})
 RCLK clk_src clk_l 50
 XLCLK clk_l clkc vddl vdda 0 lvlshift wn=2u wp=4u
 
@@ -38,12 +41,12 @@ XHOLD outp outn comp compb vdda 0 srlatch
 XLCOMP comp comp_l vdda vddl 0 lvlshift
 CCOMP comp_l 0 5f
 
-.save v(vdda) v(clkc) v(comp_l) v(vdiff)
+.save v(vdda) v(vddl) v(clkc) v(comp_l) v(vdiff)
 .tran 50p {20n + 14*tclk} 0 200p
 
 .control
 run
-let vhalf = v(vdda)[0]/2
+let vhalf = v(vddl)[0]/2
 let errors = 0
 let k = 1
 while k le 12
