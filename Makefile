@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/bansar.toml
 
-.PHONY: all sim test signoff results clean
+.PHONY: all sim test signoff results crossings clean
 
 all: cosim
 
@@ -21,6 +21,11 @@ test: cosim rtl-test
 # README's results table from the last whole sign-off run
 results:
 	python3 scripts/results.py $(BUILD)/signoff/bansar/spec/table.md README.md "signoff run $(CONFIG)"
+
+# each block's shortest bench at the range crossings, once, outside CI (about an hour on 3 cores)
+crossings: cosim
+	python3 scripts/crossings.py run 3
+	python3 scripts/crossings.py table doc/crossings.md
 
 include rtl/rtl.mk
 
