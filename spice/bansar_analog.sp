@@ -1,11 +1,6 @@
-* bansar_analog: the analog half of bansar, joining both DAC sides, the comparator, its decision
-* latch, the bias and the level shifters that carry each control phase from VDD onto VDDA.
-* Ports: INP INN VREF IREF, the analog supply as four pins that the level above joins
-* (VDDA_BIAS, VDDA_CMP for comparator and decision latch, VDDA_DAC, VDDA_LS for the level
-* shifters), VDD VSS, the control phases from the logic at VDD level (PDI_L TRST_L SMP_L CLKC_L
-* DP9_L..DP0_L DN9_L..DN0_L) and the decision back to it (COMP_L). Every phase has a defined
-* power-down level because the logic drives it from time zero.
-* The leaf cells are not included here: each deck includes them, so that sign-off can put the
+* bansar_analog: the analog half of bansar
+
+* The leaf cells are not included here. Each deck includes them, so that sign-off can put the
 * extracted comparator in place of the schematic one.
 
 .subckt bansar_analog INP INN VREF IREF VDDA_BIAS VDDA_CMP VDDA_DAC VDDA_LS VDD VSS

@@ -1,4 +1,4 @@
-* bias: IREF mirrors, preamp tail line VBN and top-plate common mode VCMT (IREF PDI VBN VCMT VDDA VSS); bias plus VCMT <= 30 uA at tt, settled within 300 ns of PD release
+* bias: IREF mirrors for the preamplifier tail and the top-plate common mode
 .subckt bias IREF PDI VBN VCMT VDDA VSS
 
 * power-down inverter

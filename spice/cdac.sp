@@ -1,8 +1,4 @@
-* cdac: one DAC side with its sampling switches, resets and VREF drivers; alpha >= 0.85, driver tau <= 2 ns, TOP droop <= 0.25 LSB, power-down current from VREF <= 0.1 uA
-* Ports: TOP VIN VCMT SMP TRST D9..D0 VREF VDDA VSS. Controls are active high, VSS..VDDA.
-* Unit Cu = cap_cmim 4 x 4 um (16 um2, 24.6 fF at typical). MSB segment 16 8 4 2 1 Cu (D9..D5) and
-* one extra Cu on TOP; LSB segment 16 8 4 2 1 Cu (D4..D0) and a termination Cu on the bridge node BR;
-* Cb from BR to TOP. Cs = 32 Cu is sampled on the MSB plates and the extra unit while SMP is high.
+* cdac: one side of the bridged capacitive DAC, with its sampling switches, resets and drivers
 
 .subckt cdac TOP VIN VCMT SMP TRST D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VREF VDDA VSS
 
@@ -99,7 +95,8 @@ XR2 B2 D2 VREF VDDA VSS cdac_drvl k=4
 XR1 B1 D1 VREF VDDA VSS cdac_drvl k=2
 XR0 B0 D0 VREF VDDA VSS cdac_drvl k=1
 
-* MSB segment, 16 8 4 2 1 Cu, top plates on TOP; each unit written out for its own mismatch draw
+* MSB segment, 16 8 4 2 1 Cu and the extra unit on TOP, each unit 4 x 4 um (16 um2) and written
+* out for its own mismatch draw
 XC9_1 TOP B9 cap_cmim w=4u l=4u mm_ok=1
 XC9_2 TOP B9 cap_cmim w=4u l=4u mm_ok=1
 XC9_3 TOP B9 cap_cmim w=4u l=4u mm_ok=1

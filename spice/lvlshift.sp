@@ -1,8 +1,4 @@
-* lvlshift: control-phase level shifter and buffer, VDDI logic level in, VDDO level out
-* Ports: A Y VDDI VDDO VSS. Y follows A. Zero static current in either state, and no PMOS is
-* ever driven from the other supply, so VDDI and VDDO may differ anywhere in 1.08..1.32 V.
-* Budget: PD leakage about 1..3 nA per instance at ff_hot (the macro's PD limit is 1 uA over about
-* 25 instances). Instance parameters set the output inverter for its load.
+* lvlshift: cross-coupled level shifter for the control phases
 .subckt lvlshift A Y VDDI VDDO VSS wn=0.5u wp=1.0u
 
 * input inverter on VDDI

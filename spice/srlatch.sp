@@ -1,6 +1,4 @@
-* srlatch: decision hold after the comparator (NOR set-reset latch on VDDA)
-* Ports: S R Q QB VDDA VSS. S = comparator OUTP, R = OUTN. Both low while the comparator
-* resets, so Q keeps the last decision until the next one (Q = 1: INP was above INN).
+* srlatch: NOR set-reset latch that holds each comparator decision
 .subckt srlatch S R Q QB VDDA VSS
 
 * Q = NOR(R, QB)

@@ -25,7 +25,7 @@ cycle and drop at the fall of cycle 0, after SMP has tri-stated their drivers. T
 switches then take each MSB plate from a level whose weighted sum already matches the input,
 so the tops stay near VCMT while TRST reconnects them. Clearing every bit on the edge on which
 SMP rises pulled the tops 0.18 V below VSS, and clearing them all a cycle later pulled the
-bridge nodes 0.8 V below it (docs/failures.md).
+bridge nodes 0.8 V below it (Design failures, section Whole converter).
 
 CLKC is CLK gated by an enable that changes only just after CLK falls, so it cannot glitch.
 It rises at the rises of cycles 3 to 12. The comparator decides on that rise, and the SR latch
