@@ -1,53 +1,167 @@
-Design review: second reading of the plan
-=========================================
+Design review
+=============
 
-Three cases came from a second reading of the plan and the specification. Each held for the
-plan as written. The fixes are in the design, and each case is kept as a row of the project's
-own sign-off configuration (signoff/bansar.toml). The first review's findings R1 to R10 and
-the results of their tests are in docs/review.md.
+The plan was read three times by reviewers who had no part in it. The first round (R1 to R10)
+worked concrete cases through the plan before any circuit existed. The second (S1 to S3) read
+the plan again against the specification once the first circuits were in. The third (P1 to
+P5) read the work for the drawn core, the model and the logic flow against the project as it
+stood when the whole converter first worked at every corner, and against the sign-off
+command's documentation. Each finding held for the plan as written, and each was fixed in the
+plan before the work it concerns.
+
+The last result of each test comes from the run named at the foot of the table. Figures are
+the worst over the corners, and the corner is named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 26 7 26 20 17
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Last result
+   * - R1
+     - With the input sampled on every bottom plate and the bridge node reset to VCMT, a 0.95 V
+       input drove the bridge node near VCMT - 0.92 V. Its reset switch conducted and lost
+       3 to 4 LSB at TOP.
+     - High
+     - The MSB segment plus one extra unit sample the input. The LSB bottoms sit at VSS and the
+       bridge node is reset to VSS while tracking. The LSB bits clear at the track start while
+       the bridge node floats, the MSB bits a cycle later, and the sampling switches turn on
+       slowly so the top-plate reset holds TOP.
+     - convert: node_excursion_mv, TOP and both bridge nodes over the whole run, at every
+       corner, limit 100 mV
+     - met, 29.5 mV (ff_hot)
+   * - R2
+     - An input pair big enough for 3 mV of offset loads an 80 fF DAC to alpha near 0.57, and a
+       comparator at its noise limit then refers 1.4 mV to the input.
+     - High
+     - Unit 4 x 4 um (24.6 fF), Cs = 32 Cu = 0.79 pF a side.
+     - alpha: alpha, cs_ff and ctop_ff with the real comparator as load, row dac_alpha >= 0.85
+     - met, 0.893 (ss_hot)
+   * - R3
+     - Long devices leak more at ff_hot in this kit, so a long tail with its gate grounded
+       passes 0.2 to 3 uA against the 1 uA row.
+     - High
+     - Every static branch is cut by a minimum-length switch, PMOS gates go to VDDA, and the
+       level shifters drive no PMOS from the other supply.
+     - power_down at ff_hot, each block's share beside the total
+     - met, 0.207 uA (ff_hot)
+   * - R4
+     - The noise budget's shares were summed without 1/alpha, so it did not reach its own
+       total.
+     - Medium
+     - alpha in every term, and Cs >= 0.45 pF.
+     - the model's bench prints the budget from measured pieces beside its SNDR
+     - open: the model is not built
+   * - R5
+     - With 2.5 fF units the bridge's matching alone gave 0.25 LSB at the segment boundary.
+     - Medium
+     - Cb from (32 Cu + C_BR) / 31 with the bridge node's load stated, Cb above 10 um^2, and
+       mm_ok=1 on every unit.
+     - dac_weights: dnl_max at every corner and in 30 fixed-seed mismatch samples at tt; the
+       SNDR over the same samples is owed by the model's bench
+     - see the run below; SNDR open: the model is not built
+   * - R6
+     - At ss_cold short switches are off at mid-rail, and the mid-scale tau dip gives a third
+       harmonic near -50 dBc.
+     - High
+     - Sampling tg of a 0.5 um NMOS and a 0.3 um PMOS scaled per plate, and a reset tg of 1 um
+       devices with a switched well.
+     - sampling: tau at nine levels, its spread and the tracking error, at every corner; the
+       planted fault short_sampling_switch must fail tracking_error
+     - met, tau 0.267 ns, spread 0.241 ns, 0.116 LSB (ss_cold)
+   * - R7
+     - A latch with short NMOS inputs is off at the preamplifier's output level at ss_cold and
+       takes over 30 ns.
+     - High
+     - Latch inputs 1 um long, 0.15 V of overdrive at ss_cold.
+     - comp_delay at ss_cold, driven by the real preamplifier
+     - met, 1.88 ns (ss_cold)
+   * - R8
+     - Bit 0, DOUT and DRDY changed on one edge, and the code at 0 V was 511, not 512.
+     - Medium
+     - DOUT takes bit 0's decision at the fall of cycle 12 and DRDY rises half a cycle later.
+       The ideal code is floor(512 Vdiff/VREF + 511.5).
+     - rtl (DOUT stable at DRDY's rise); convert (codes read at DRDY's rise, 0 V converted)
+     - met, no failures; code error 0 LSB at every corner
+   * - R9
+     - A short PD pulse could ground the bias behind the synchroniser, a stopped clock kept the
+       control out of power-down, and the first track after PD lifted TOP by 0.43 V.
+     - High
+     - PD asserts PDI at once and releases it two rises later, outputs are defined from time
+       zero, and the control tracks for NWAIT = 8 cycles.
+     - rtl (short pulse, stopped clock, PD mid-conversion); power_down (clock running and
+       stopped); wakeup (PD released 0.5 ns after a CLK rise)
+     - met, 0.807 us at every corner
+   * - R10
+     - A wide reset device floating TOP at ff_hot leaks 0.4 to 2 mV a cycle.
+     - Medium
+     - Reset switch sized for R6, its PMOS well switched to VDDA during the conversion.
+     - sampling: top_droop_lsb at every corner
+     - met, 0.149 LSB (ff_hot)
    * - S1
-     - The comparator's latch resets on the CLK fall on which the control reads COMP, and only
-       inverters follow the latch, so with any clock-tree delay COMP is back at its reset level
-       when it is read. The zero-delay RTL in d_cosim reads it before CLKC falls, so no
-       converter bench would show it.
+     - The latch resets on the CLK fall on which the control reads COMP, so with any clock-tree
+       delay COMP is back at its reset level when read. The zero-delay RTL in d_cosim hides it.
      - High
-     - A NOR set-reset latch on VDDA (spice/srlatch.sp) after the comparator's outputs, which
-       are both low in reset, holds the decision until the next one, and COMP comes from it.
-       The logic flow must still give COMP a minimum input delay (open until the flow exists).
-     - decision_hold: COMP, after the level shifter back to the logic, must hold each of twelve
-       2 mV decisions from 4 ns after CLKC rises to the next rise, through the CLKC fall, at
-       every corner. With COMP taken from OUTP instead, the bench counts 6 errors.
+     - A NOR set-reset latch after the comparator holds the decision. The logic flow must still
+       give COMP a minimum input delay.
+     - decision_hold: COMP after the level shifter holds each of twelve 2 mV decisions through
+       the CLKC fall, at every corner (with COMP taken from OUTP, 6 errors)
+     - met, 0 errors; the flow's input delay open
    * - S2
-     - The DAC and the preamplifier were each given the same half cycle. An input 0.5 LSB below
-       the 768 transition leaves about 2 mV after the MSB trials, and a preamplifier still
-       recovering from the 0.45 V residue of the trial before keeps bit 8 wrongly. comp_delay
-       stepped from 250 mV only, and no row converted inputs beside those transitions.
+     - An input 0.5 LSB below the 768 transition leaves about 2 mV after the MSB trials, and a
+       preamplifier still recovering from a 0.45 V residue keeps bit 8 wrongly.
      - High
-     - comp_delay steps from a 0.5 V residue of the opposite sign, through a 1 kohm and 0.5 pF
-       source per side like the DAC's tops. In the half cycle from the DAC step to CLKC's rise,
-       the measured DAC settling to 0.25 LSB, with the preamplifier's input as load, takes at
-       most 8.6 ns (ss_cold). The comparator's delay at 1 mV after the 0.5 V residue takes at
-       most 1.9 ns (ss_cold) of the next half cycle. The logic and level shifter delays are not
-       measured apart; the transition row runs them all together.
-     - convert: transition_error_lsb, the largest code error on the inputs half an LSB either
-       side of the 256 and 768 transitions, at most 1 LSB at every corner, on transistors.
+     - comp_delay steps from a 0.5 V residue of the opposite sign through the DAC's source
+       impedance. DAC settling to 0.25 LSB takes at most 8.6 ns (ss_cold) of the half cycle.
+     - convert: transition_error_lsb on inputs half an LSB either side of 256 and 768, at every
+       corner
+     - met, 0 LSB at every corner
    * - S3
-     - VDD may sit below VDDA, and plain inverters on VDDA driven by the logic's PDI and TRST
-       (high in power-down) would leave their PMOS devices 0.24 V short of off at ff_hot,
-       many times over the 1 uA power-down limit. The power-down bench had one supply per
-       corner.
+     - VDD may sit below VDDA, and inverters on VDDA driven by the logic's PDI and TRST would
+       leave their PMOS 0.24 V short of off at ff_hot.
      - High
-     - Every control phase reaches VDDA through a cross-coupled level shifter
-       (spice/lvlshift.sp) with no static current and no PMOS driven from the other supply.
-     - power_down: the power-down current is taken in three cases, the worst one being the
-       figure: clock running, clock stopped, and VDD at 1.08 V under VDDA at 1.32 V.
+     - Every control phase reaches VDDA through a level shifter.
+     - power_down: a third window with VDD at 1.08 V under VDDA at 1.32 V; the range crossings
+       run both orders
+     - met, 0.207 uA (ff_hot)
+   * - P1
+     - The model's bench converts at least 12 DC inputs on transistors, about 51 core-minutes,
+       and a fault aimed at its sndr row reruns it at every corner.
+     - Medium
+     - The model's circuit fault aims at a short bench of the project's own at tt, and each
+       bench's core-minutes are reported against the 30-minute aim.
+     - CI's minutes and each bench's core-minutes in the closing note of each landing
+     - open: the model is not built
+   * - P2
+     - A circuit fault in the comparator's schematic stops reaching simulation once the core is
+       drawn, because the extracted netlist replaces it.
+     - Medium
+     - The first circuit fault is in a block that stays schematic.
+     - the fault short_sampling_switch in spice/tg.sp, which fails tracking_error
+     - see the run below
+   * - P3
+     - A pair finger swapped out of the centroid fails no check, since nets and sizes are
+       unchanged and the mismatch model has no gradient.
+     - Low
+     - The layout fault is an open or a spacing error that lvs or drc sees.
+     - the layout fault in the comparator's own configuration
+     - see the run below
+   * - P4
+     - The bridge capacitor at one unit fails no 54 dB row (55.0 dB in a behavioural SAR).
+     - Low
+     - That example is dropped. One MSB unit left out remains for the model's fault.
+     - the model's fault
+     - open: the model is not built
+   * - P5
+     - The logic's bench has no corner and no measured parameter set it may use.
+     - Medium
+     - The logic's bench runs the model with its ideal set and says so.
+     - the logic's bench around the model
+     - open: the model is not built
+
+Results: `signoff run signoff/bansar.toml` at commit 89e8db5, on the schematic with estimated
+wire loads. The rows marked "see the run below" were added after that run.
