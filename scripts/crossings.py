@@ -72,6 +72,9 @@ def rows_of(entry):
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
         if len(cells) < 8 or cells[7].startswith("not measured"):
             continue
+        # --corner puts every row at the run's corner; a row held at typical alone stays out
+        if "at typical" in cells[0] and corner != "tt":
+            continue
         about, limit, worst, unit, _, _, _, status = cells[:8]
         rows.append((about, f"{limit} {unit}".strip(), f"{worst} {unit}".strip(), status))
     return rows
