@@ -45,8 +45,8 @@ VDIFF vdiff 0 PWL(0 0
 * DAC tops: 1 kohm and 0.5 pF a side, at VCMT. An input common mode vcm away from VREF/2 moves
 * the tops by alpha (about 0.89) times the difference, the other way, during a conversion.
 .param vcm = {0.5 + 0}
-BSRCP srcp 0 V = v(vcmt) + 0.89*(0.5 - vcm) + 0.5*v(vdiff)
-BSRCN srcn 0 V = v(vcmt) + 0.89*(0.5 - vcm) - 0.5*v(vdiff)
+BSRCP srcp 0 V = v(vcmt) + {0.89*(0.5 - vcm)} + 0.5*v(vdiff)
+BSRCN srcn 0 V = v(vcmt) + {0.89*(0.5 - vcm)} - 0.5*v(vdiff)
 RSP srcp inp 1k
 RSN srcn inn 1k
 CTP inp 0 0.5p

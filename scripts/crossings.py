@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Range crossings: run each block's shortest bench once at every crossing, then tabulate.
 
-Usage: crossings.py run [JOBS] | table OUTPUT
+Usage: crossings.py run [JOBS [BENCH]] | table OUTPUT
 """
 import subprocess
 import sys
@@ -113,9 +113,10 @@ def table(output):
 def main(argv):
     if len(argv) >= 2 and argv[1] == "run":
         jobs = int(argv[2]) if len(argv) > 2 else 3
+        runs = [e for e in RUNS if len(argv) < 4 or e[0] == argv[3]]
         with ThreadPoolExecutor(jobs) as pool:
             # the long converter runs first
-            list(pool.map(run_one, sorted(RUNS, key=lambda e: e[0] != "convert")))
+            list(pool.map(run_one, sorted(runs, key=lambda e: e[0] != "convert")))
     elif len(argv) == 3 and argv[1] == "table":
         table(argv[2])
     else:
