@@ -68,3 +68,20 @@ Each entry says what failed, why, and what fixed it.
   VCMT) clamped it. Fix: the inverters that drive the tg gates turn them on through a weak 0.5 um
   long device and off through the strong one, so the plates move slowly enough for the reset to
   hold TOP (16.5 mV past the rails at ss_hot, 29.5 mV at ff_hot, codes unchanged).
+
+## DAC weights
+
+- **Bit weights read from single-bit steps were up to 5 % off** (dac_weights, first cut, tt:
+  w9 = 515.6 LSB against w5 = 30.6 LSB, a DNL of 7.25 LSB). Stepping one bit alone moves the
+  tops up to 0.45 V apart, where the preamplifier saturates and its Miller input capacitance
+  is not the one it has with the tops balanced. With the comparator powered down the same
+  steps were close to binary (DNL 0.16 LSB). Fix: each weight is read as its major-carry step
+  from a sampled input that balances the tops at that code, where every real decision is made.
+  The model must take its weights the same way.
+- **One of 30 mismatch samples has a double-wide code** (dac_weights at tt, sample 22: DNL
+  1.026 LSB at code 511, against the project's row of 1 LSB; 0.115 to 1.026 LSB over the 30
+  samples). The cause is the capacitors' matching at the kit's 1 % over the square root of the
+  area, 0.25 % for the 16 um^2 unit, which gives a mid-scale DNL sigma of 0.32 LSB by hand and
+  0.40 LSB over the 30 samples. A 5 x 5 um unit would bring that sample to about 0.82 LSB, but
+  it moves Cs, alpha, the sampling switches' widths and every converter figure, so it was not
+  made in this round. Attempt 1 of 3, recorded here; the row stays open.
