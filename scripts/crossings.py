@@ -80,6 +80,14 @@ def rows_of(entry):
     return rows
 
 
+def made_at():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
 def table(output):
     lines = [
         "# Range crossings",
@@ -89,6 +97,8 @@ def table(output):
         "(scripts/crossings.py, which also wrote this page). The command of each run is given; every",
         "run also takes `--out build/crossings/NAME`. A row that reads 'did not run' failed to",
         "simulate, and its log is build/crossings/NAME.log.",
+        "",
+        f"Made at commit {made_at()}.",
         "",
         "| bench | crossing | figure | limit | result | status | command |",
         "|---|---|---|---|---|---|---|",
