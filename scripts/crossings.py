@@ -80,6 +80,20 @@ def rows_of(entry):
     return rows
 
 
+def used_share(limit, worst):
+    """How much of its limit a figure uses: worst over an upper limit, a lower limit over worst."""
+    words = limit.split()
+    try:
+        bound, value = float(words[2]), float(worst.split()[0])
+    except (IndexError, ValueError):
+        return None
+    if words[:2] == ["at", "most"] and bound > 0:
+        return value / bound
+    if words[:2] == ["at", "least"] and value > 0:
+        return bound / value
+    return None
+
+
 def made_at():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -104,6 +118,7 @@ def table(output):
         "|---|---|---|---|---|---|---|",
     ]
     missed = 0
+    margins = []
     for entry in RUNS:
         bench, label, corner, at = entry
         cmd = " ".join(command(bench, corner, at)).replace(" -j 1", "")
@@ -115,8 +130,18 @@ def table(output):
         for about, limit, worst, status in rows:
             if not status.startswith("met"):
                 missed += 1
+            share = used_share(limit, worst)
+            if share is not None:
+                margins.append((share, bench, label, about))
             lines.append(f"| {bench} | {label} | {about} | {limit} | {worst} | {status} | `{cmd}` |")
     lines += ["", f"{len(RUNS)} runs; {missed} figures missed or did not run.", ""]
+    tight = sorted(margins, reverse=True)[:3]
+    if tight:
+        lines.append("The figures closest to their limits:")
+        lines.append("")
+        for share, bench, label, about in tight:
+            lines.append(f"- {bench} at {label}: {about}, at {100 * share:.0f} % of its limit.")
+        lines.append("")
     Path(output).write_text("\n".join(lines))
 
 
