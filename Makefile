@@ -12,11 +12,12 @@ sim: cosim
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^input' $(BUILD)/signoff/bansar.sim.convert/spec/convert/tt/run.log
 
-# what CI runs: every build, then the whole sign-off, then the open items
-test: cosim rtl-test
+# what CI runs: every build and the project's own tests, then both sign-offs
+test: cosim rtl-test layout
 	@mkdir -p $(BUILD)
 	@echo "== signoff/pending: open items"; cat signoff/pending
 	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; test $${PIPESTATUS[0]} -eq 0
+	signoff run signoff/comparator.toml 2>&1 | tee $(BUILD)/signoff-comparator.log; test $${PIPESTATUS[0]} -eq 0
 
 # README's results table from the last whole sign-off run
 results:
@@ -28,6 +29,7 @@ crossings: cosim
 	python3 scripts/crossings.py table doc/crossings.md
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-* comparator: preamplifier, clocked latch and inverter buffer (INP INN CLKC OUTP OUTN VBN PDI VDDA VSS); delay <= 12 ns at 1 mV, offset sigma <= 5 mV, noise <= 0.8 mV rms, preamp <= 200 uA
+* comparator: preamplifier, clocked latch and inverter buffer
 .subckt comparator INP INN CLKC OUTP OUTN VBN PDI VDDA VSS
 
 * power-down inverter
@@ -58,9 +58,4 @@ XMBNA OUTP XA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMBPB OUTN XB VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMBNB OUTN XB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* estimated wire loads, until the core is drawn
-CWA PA VSS 3f
-CWB PB VSS 3f
-CWXA XA VSS 2f
-CWXB XB VSS 2f
 .ends comparator

@@ -1,0 +1,72 @@
+# comparator layout picture
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# shown layers: (layer, datatype) from the kit's layer map
+SHOWN = {
+    (31, 0): "NWell",
+    (1, 0): "Activ",
+    (14, 0): "pSD",
+    (5, 0): "GatPoly",
+    (6, 0): "Cont",
+    (8, 0): "Metal1",
+    (10, 0): "Metal2",
+    (30, 0): "Metal3",
+    (50, 0): "Metal4",
+    (8, 25): "Metal1 text",
+    (10, 25): "Metal2 text",
+    (30, 25): "Metal3 text",
+    (50, 25): "Metal4 text",
+}
+# fill pattern: 0 solid, 1 outline, others the kit's hatches
+FILL = {(31, 0): 1, (14, 0): 1, (1, 0): 0, (5, 0): 0, (6, 0): 0}
+
+
+def arguments():
+    """GDS and PNG paths from the command line, or from klayout -rd gds=... -rd png=..."""
+    if len(sys.argv) >= 3 and sys.argv[1].endswith(".gds"):
+        return sys.argv[1], sys.argv[2]
+    names = globals()
+    if "gds" in names and "png" in names:
+        return names["gds"], names["png"]
+    sys.exit("usage: png.py LAYOUT.gds PICTURE.png")
+
+
+def main():
+    gds, png = arguments()
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(lyp)
+    view.max_hier()
+    # drop the layers not in the list, and the stipples that swell the file
+    it = view.begin_layers()
+    while not it.at_end():
+        node = it.current()
+        key = (node.source_layer, node.source_datatype)
+        if key not in SHOWN:
+            node.visible = False
+        elif key in FILL:
+            node.dither_pattern = FILL[key]
+        view.set_layer_properties(it, node)
+        it.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("default-text-size", "0.6")
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell().dbbox()
+    margin = 1.5
+    view.zoom_box(top.enlarged(margin, margin))
+    height = 1400
+    width = int(height * (top.width() + 2 * margin) / (top.height() + 2 * margin))
+    view.save_image(png, width, height)
+    if not os.path.exists(png) or os.path.getsize(png) == 0:
+        sys.exit(f"ERROR: no picture written to {png}")
+    print(f"{png}: {width} x {height} px, cell {top.width():.2f} x {top.height():.2f} um")
+
+
+main()

@@ -69,6 +69,22 @@ Each entry says what failed, why, and what fixed it.
   long device and off through the strong one, so the plates move slowly enough for the reset to
   hold TOP (16.5 mV past the rails at ss_hot, 29.5 mV at ff_hot, codes unchanged).
 
+## Comparator layout
+
+- **The first routed core decided the 0.1 mV cases of comp_delay wrongly.** The XA track ran
+  beside CLKC and took 0.98 fF from it against 0.16 fF for XB, so every clock edge kicked XA
+  and left an offset of its own. Fix: XA and XB run either side of CLKC (1.00 fF each), the
+  latch tail LCS moves to Metal2 under the row, and the static loads on PA and PB are balanced.
+  A scratch copy of the bench at 0.03 mV then decided right at all four corners.
+- **The kit's device generators drew vias that break the rules on narrow devices.** On devices
+  0.3 um wide and narrower their vias broke Metal1 and Via1 spacing, gate vias left Metal2 under
+  its minimum area, and the joined gate bars of multi-finger devices broke Metal2 spacing. The
+  layout script draws those vias itself.
+- **Tap contacts clashed where tap strips cross** (Cnt.b). The side strips' contact rows stop
+  short of the crossings.
+- **Dummies that shared the pair's drain diffusion were not dropped by LVS** and became
+  separate VSS devices. Each dummy is now a device of its own with gate, source and drain on VSS.
+
 ## DAC weights
 
 - **Bit weights read from single-bit steps were up to 5 % off** (dac_weights, first cut, tt:
