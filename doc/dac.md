@@ -170,9 +170,25 @@ turn-on and raised ipd_vdda_na at ff_hot from 28 to 30 nA. The input current is 
 power-down figure. The off sampling NMOS (51 um at 0.5 um a side) pass it from the input source
 into the grounded plates.
 
+## Weights and matching
+
+The `dac_weights` bench (benches/dac_weights.sp) drives both sides as the converter does and
+reads each bit's weight at the comparator's input with the tops balanced, where every real
+decision is made. For bit k it samples an input that balances the code pair 512 + 2^k - 1 and
+512 + 2^k, and reads the major-carry step between them. Each weight is that step plus the
+weights below it. Steps of one bit alone, from code 0, read weights up to 5 % off, because the
+preamplifier's input capacitance changes when its inputs are far apart (Design failures, DAC
+weights). The DNL and INL of all 1024 codes follow from the weights, with an endpoint fit.
+
+Without mismatch the weights are binary to 0.02 LSB, and the largest DNL is 0.044 LSB at ff_hot.
+Over 30 fixed-seed mismatch samples at tt, the largest DNL ranges from 0.115 to 1.026 LSB. The
+mid-scale DNL has a sigma of 0.40 LSB against 0.32 LSB by hand, one MSB unit's weight a sigma of
+0.22 %, and the segment-boundary error a sigma of 0.088 LSB against the 0.25 LSB target. One
+sample in 30 (sample 22) has a code 2.03 LSB wide at 511, which misses the row of 1 LSB. These
+figures come from `signoff sim signoff/bansar.toml dac_weights` at each corner, with
+`--samples 30` at tt, on the sources of commit c0e72d4.
+
 ## Not yet run
 
-No mismatch run has been made of the DAC. The cap_cmim units carry mm_ok=1, so the segment
-boundary over 30 fixed-seed samples can be run as soon as a bench asks for samples. The block is
-not drawn, so every wire load above is an estimate, and Cb must be set again against the
-extracted load on BR.
+The block is not drawn, so every wire load above is an estimate, and Cb must be set again
+against the extracted load on BR.
