@@ -13,7 +13,7 @@ sim: cosim
 	@grep '^input' $(BUILD)/signoff/bansar.sim.convert/spec/convert/tt/run.log
 
 # what CI runs: every build and the project's own tests, then both sign-offs
-test: cosim rtl-test layout
+test: cosim rtl-test bench-test kit-rules-test layout kit-rules
 	@mkdir -p $(BUILD)
 	@echo "== signoff/pending: open items"; cat signoff/pending
 	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; test $${PIPESTATUS[0]} -eq 0
@@ -30,6 +30,8 @@ crossings: cosim
 
 include rtl/rtl.mk
 include layout/layout.mk
+include scripts/kit_rules.mk
+include tests/bench/bench.mk
 
 clean:
 	rm -rf $(BUILD)

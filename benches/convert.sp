@@ -10,7 +10,7 @@ convert: the whole converter on DC inputs across full scale, transistors and RTL
 
 .param tclk = 38.461538n
 .param tconv = {13*tclk}
-* PD falls just after CLK rise 5; TRST falls at the 10th rise after that (see docs/control.md)
+* PD falls just after CLK rise 5; TRST falls at the 10th rise after that (Conversion control, section Timing)
 .param tpd = {5n + 5*tclk + 0.5n}
 .param ts0 = {5n + 15*tclk}
 .param tedge = 10n
@@ -79,15 +79,19 @@ run
 let nconv = 21
 let vhalf = v(vdda)[0]/2
 let vsup = v(vdda)[0]
-let weight = vector(10)
-let weight = 2^weight
 let worst = 0
 let worst_t = 0
 let k = 1
 while k < nconv
   let n = k + 1
+  let ts = -1
   meas tran ts when v(xdut.trst_l)=$&vhalf fall=$&n
-  meas tran tr when v(drdy)=$&vhalf rise=$&n
+  let drdy_rise = n
+  source benches/lib/read_code.ctl
+  if ts < 0 | code < 0
+    echo "ERROR: conversion $&k: no sampling instant or no code"
+    quit 1
+  end
   if tr < ts
     echo "ERROR: conversion $&k: DRDY came before its sampling instant"
     quit 1
@@ -101,19 +105,6 @@ while k < nconv
   if ideal > 1023
     let ideal = 1023
   end
-  meas tran b9 find v(dout9) at=$&tr
-  meas tran b8 find v(dout8) at=$&tr
-  meas tran b7 find v(dout7) at=$&tr
-  meas tran b6 find v(dout6) at=$&tr
-  meas tran b5 find v(dout5) at=$&tr
-  meas tran b4 find v(dout4) at=$&tr
-  meas tran b3 find v(dout3) at=$&tr
-  meas tran b2 find v(dout2) at=$&tr
-  meas tran b1 find v(dout1) at=$&tr
-  meas tran b0 find v(dout0) at=$&tr
-  let code = 512*(b9 gt vhalf) + 256*(b8 gt vhalf) + 128*(b7 gt vhalf) + 64*(b6 gt vhalf)
-  let code = code + 32*(b5 gt vhalf) + 16*(b4 gt vhalf) + 8*(b3 gt vhalf) + 4*(b2 gt vhalf)
-  let code = code + 2*(b1 gt vhalf) + (b0 gt vhalf)
   let err = abs(code - ideal)
   if err gt worst
     let worst = err
@@ -128,35 +119,10 @@ while k < nconv
 end
 
 * node excursions past the rails over every conversion after wake-up
-meas tran t0 when v(xdut.trst_l)=$&vhalf fall=1
-meas tran tpmax max v(xdut.xana.topp) from=$&t0
-meas tran tpmin min v(xdut.xana.topp) from=$&t0
-meas tran tnmax max v(xdut.xana.topn) from=$&t0
-meas tran tnmin min v(xdut.xana.topn) from=$&t0
-meas tran bpmax max v(xdut.xana.xdacp.br) from=$&t0
-meas tran bpmin min v(xdut.xana.xdacp.br) from=$&t0
-meas tran bnmax max v(xdut.xana.xdacn.br) from=$&t0
-meas tran bnmin min v(xdut.xana.xdacn.br) from=$&t0
-let highs = vector(4)
-let highs[0] = tpmax
-let highs[1] = tnmax
-let highs[2] = bpmax
-let highs[3] = bnmax
-let lows = vector(4)
-let lows[0] = tpmin
-let lows[1] = tnmin
-let lows[2] = bpmin
-let lows[3] = bnmin
-let hi_v = vecmax(highs)
-let lo_v = vecmin(lows)
-let exc = hi_v - vsup
-if -lo_v gt exc
-  let exc = -lo_v
+source benches/lib/node_excursion.ctl
+if exc_mv < 0
+  quit 1
 end
-if exc lt 0
-  let exc = 0
-end
-let exc_mv = 1000*exc
 echo "code_error_lsb = $&worst"
 echo "transition_error_lsb = $&worst_t"
 echo "node_excursion_mv = $&exc_mv"

@@ -4,7 +4,7 @@
 * and a lone unit tg with its cap. INP ramps 0 -> 1 V at 10 mV/ns through 100 ohm while INN
 * ramps down. The tau at a level is the delay from the INP pin crossing it to a plate crossing
 * it; for the cdac it is the charge-weighted delay of the six sampled plates of the P side. The
-* tracking error at -1 dBFS, 0.97 MHz is estimated from those taus (see the control section).
+* tracking error at -1 dBFS, 0.97 MHz is estimated from those taus (benches/lib/tau_fit.ctl).
 * Then two samples (INP = 1 V, INN = 0, and the reverse) are each held at the MSB trial for one
 * conversion (11 cycles, 423 ns) with the reset switches off: each TOP's drift is referred to
 * the input. The reset residual is TOPP - TOPN at the second sampling instant, after 2.5 cycles
@@ -81,46 +81,10 @@ set ovp_s = "$&rst_ov_p_mv"
 
 tran 20p 1738.4n 0 20p
 
-* tau at nine levels, rising ramp; index 4 is mid-scale
-let tau = vector(9)
-let tauu = vector(9)
-let tauf = vector(9)
-let skew = vector(9)
-let bad = 0
-let k = 0
-foreach lv 0.05 0.15 0.25 0.35 0.5 0.65 0.75 0.85 0.95
-  let tp = -999
-  let tq = -999
-  let tf = -999
-  let t9 = -999
-  let t8 = -999
-  let t7 = -999
-  let t6 = -999
-  let t5 = -999
-  let tx = -999
-  let tuu = -999
-  let t9f = -999
-  meas tran tp when v(inp)=$lv rise=1 from=400n to=510n
-  meas tran tq when v(inu)=$lv rise=1 from=400n to=510n
-  meas tran t9 when v(xdp.b9)=$lv rise=1 from=400n to=510n
-  meas tran t8 when v(xdp.b8)=$lv rise=1 from=400n to=510n
-  meas tran t7 when v(xdp.b7)=$lv rise=1 from=400n to=510n
-  meas tran t6 when v(xdp.b6)=$lv rise=1 from=400n to=510n
-  meas tran t5 when v(xdp.b5)=$lv rise=1 from=400n to=510n
-  meas tran tx when v(xdp.bx)=$lv rise=1 from=400n to=510n
-  meas tran tuu when v(bu)=$lv rise=1 from=400n to=510n
-  meas tran tf when v(inp)=$lv fall=1 from=515n to=630n
-  meas tran t9f when v(xdp.b9)=$lv fall=1 from=515n to=630n
-  let bad = bad + (tp eq -999) + (tq eq -999) + (t9 eq -999) + (t8 eq -999) + (t7 eq -999) + (t6 eq -999)
-  let bad = bad + (t5 eq -999) + (tx eq -999) + (tuu eq -999) + (tf eq -999) + (t9f eq -999)
-  let tau[k] = (16*(t9 - tp) + 8*(t8 - tp) + 4*(t7 - tp) + 2*(t6 - tp) + (t5 - tp) + (tx - tp))/32
-  let skew[k] = abs(t9 - tx)
-  let tauu[k] = tuu - tq
-  let tauf[k] = t9f - tf
-  let k = k + 1
-end
+source benches/lib/tau_fit.ctl
 
 * held MSB trials: one cycle after each sampling instant and 423 ns later; tops at the second instant
+let bad = tau_bad
 let vs1 = -999
 let vs2 = -999
 let p1 = -999
@@ -152,37 +116,7 @@ if bad > 0
   quit 1
 end
 
-let ns = 1e9
 let lsb = 2.0/1024
-let tau_0p05_ns = tau[0]*ns
-let tau_0p25_ns = tau[2]*ns
-let tau_0p5_ns = tau[4]*ns
-let tau_0p75_ns = tau[6]*ns
-let tau_0p95_ns = tau[8]*ns
-let tau_max_ns = vecmax(tau)*ns
-let tau_spread_ns = (vecmax(tau) - vecmin(tau))*ns
-let tau_fall_max_ns = vecmax(tauf)*ns
-let plate_skew_ns = vecmax(skew)*ns
-let tg_tau_max_ns = vecmax(tauu)*ns
-let tg_tau_spread_ns = (vecmax(tauu) - vecmin(tauu))*ns
-
-* Tracking error estimate. Each side lags its input by tau(v) times the slope, and the input of
-* the other side is 1 - v, so the differential lag is (tau(v) + tau(1 - v)) dv/dt. The mid-scale
-* part 2 tau(0.5) is a fixed delay and no error; what is left, at -1 dBFS (0.4456 V a side) and
-* 0.97 MHz, is taken at the levels 0.15 .. 0.35 that the sine crosses, in LSB (1.953 mV).
-let amp = 0.5*10^(-1/20)
-let omega = 2*pi*0.97e6
-let e1 = abs(tau[1] + tau[7] - 2*tau[4])*omega*sqrt(amp^2 - 0.35^2)
-let e2 = abs(tau[2] + tau[6] - 2*tau[4])*omega*sqrt(amp^2 - 0.25^2)
-let e3 = abs(tau[3] + tau[5] - 2*tau[4])*omega*sqrt(amp^2 - 0.15^2)
-let track_err_lsb = e1
-if e2 > track_err_lsb
-  let track_err_lsb = e2
-end
-if e3 > track_err_lsb
-  let track_err_lsb = e3
-end
-let track_err_lsb = track_err_lsb/lsb
 
 * droop of each top, referred to the input through the P side's alpha from the two samples
 let alpha_s = (p3 - p1)/(vs1 - vs2)

@@ -4,7 +4,8 @@ bansar is a 10-bit, 2 MS/s fully differential SAR ADC hard macro for IHP SG13G2.
 one I or Q path of a low-power receiver's baseband, sleeps between packets with its bias cut
 off, and converts again within a microsecond of waking. The heart of it is a three-stage
 comparator (an actively loaded preamplifier, a clocked cross-coupled latch and an inverter
-buffer) sized by the open-loop hand method (docs/hand-design.md).
+buffer) sized by the open-loop hand method (Comparator and bias: hand design), and its core is
+drawn from the kit's device generators with a common-centroid input pair (Comparator layout).
 
 ```
  INP --tg--+ MSB bottoms + extra unit   TOPP +------------ comparator ------------+
@@ -56,24 +57,32 @@ flow, the planted faults, the runs at the range crossings and the datasheet.
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45, Icarus Verilog, and `signoff`, the
+The project needs these tools on the machine: ngspice 45, Icarus Verilog, Magic with the kit's
+tech files, Netgen, KLayout with its Python module (`$PYTHON_EXE`), and `signoff`, the
 project's sign-off command (`signoff help`). Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the list of open items
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the list of open items
 in signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make sim` | converts DC inputs across full scale on transistors at the typical corner and prints the codes |
-| `make test` | builds the logic for co-simulation, runs the RTL bench and the whole sign-off (what CI runs) |
+| `make layout` | draws the comparator core (build/layout/comparator.gds) |
+| `make layout-png` | renders the layout's picture in doc/ |
+| `make kit-rules` | measures the kit's rules LU.b and wide-line spacing on the drawn core; `make kit-rules-test` checks the script on small layouts of known faults |
+| `make bench-test` | runs the short tests of the benches' own measurements |
+| `make test` | every build and test above, then both sign-offs, signoff/bansar.toml and signoff/comparator.toml (what CI runs) |
 | `make results` | writes the results table above from the last sign-off run |
+| `make crossings` | each block's shortest bench at the range crossings, once, outside CI (doc/crossings.md) |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | the macro's circuits, one hand-written subcircuit a block |
+| layout/ | the comparator core's layout script and its make rules |
 | rtl/ | the conversion control in SystemVerilog |
-| benches/ | ngspice decks for every figure; benches/lib holds the whole-converter wrapper |
-| signoff/ | the sign-off configuration, the locked limits and the open items (pending) |
-| tests/ | the RTL bench (tests/rtl), inputs written here (tests/cases) and taken from elsewhere (tests/fixtures) |
-| docs/ | hand design, review table, design failures |
+| benches/ | ngspice decks for every figure; benches/lib holds the whole-converter wrapper and the measurements that several decks share |
+| signoff/ | the sign-off configurations, the locked limits and the open items (pending) |
+| scripts/ | the kit-rule check, the crossings runner and the results table writer |
+| tests/ | the RTL bench (tests/rtl), measurement tests (tests/bench), kit-rule tests (tests/kit_rules), planted faults (tests/faults), inputs written here (tests/cases) and taken from elsewhere (tests/fixtures) |
+| doc/ | blocks, hand design, DAC, control, layout, design review, design failures, range crossings |
