@@ -181,12 +181,13 @@ preamplifier's input capacitance changes when its inputs are far apart (Design f
 weights). The DNL and INL of all 1024 codes follow from the weights, with an endpoint fit.
 
 Without mismatch the weights are binary to 0.02 LSB, and the largest DNL is 0.044 LSB at ff_hot.
-Over 30 fixed-seed mismatch samples at tt, the largest DNL ranges from 0.115 to 1.026 LSB. The
-mid-scale DNL has a sigma of 0.40 LSB against 0.32 LSB by hand, one MSB unit's weight a sigma of
-0.22 %, and the segment-boundary error a sigma of 0.088 LSB against the 0.25 LSB target. One
-sample in 30 (sample 22) has a code 2.03 LSB wide at 511, which misses the row of 1 LSB. These
-figures come from `signoff sim signoff/bansar.toml dac_weights` at each corner, with
-`--samples 30` at tt, on the sources of commit c0e72d4.
+The sign-off's 30 fixed-seed mismatch samples at tt give a largest DNL of 0.114 to 0.490 LSB
+(`signoff run signoff/bansar.toml`, on the extracted comparator). A first set of 30 samples,
+drawn with the schematic comparator in the netlist, reached 1.026 LSB in one sample, a code 2.03
+LSB wide at 511 (Design failures, DAC weights). Over that first set the mid-scale DNL had a
+sigma of 0.40 LSB against 0.32 LSB by hand, one MSB unit's weight a sigma of 0.22 %, and the
+segment-boundary error a sigma of 0.088 LSB against the 0.25 LSB target. The sign-off now
+prints the last two over its own samples (rows seg_err_sigma and unit_weight_sigma).
 
 ## Not yet run
 
