@@ -50,10 +50,18 @@ From `signoff run signoff/bansar.toml` at commit 89e8db5.
 | largest code error on inputs half an LSB either side of the 256 and 768 transitions | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 <!-- end results -->
 
-Every figure above is from the schematic, with estimated wire loads. The open items are listed,
-each with its reason, in signoff/pending, which CI prints: the real-number model and the two rows
-it carries (sndr, model_match), the drawn and extracted comparator core, the logic's OpenROAD
-flow, the planted faults, the runs at the range crossings and the datasheet.
+The comparator is drawn (Comparator layout), and every figure above comes from benches that run
+its netlist extracted with capacitance only. The other blocks are still schematics with
+estimated wire loads, so signoff's status column reads "on the schematic" for every bench that
+has them. The comparator's own configuration, `signoff run signoff/comparator.toml`, holds DRC,
+LVS, the extraction and comp_delay on that core alone. Each block's shortest bench was also run
+once at the range crossings, outside CI (Range crossings). The open items are listed, each with
+its reason, in signoff/pending, which CI prints: the real-number model and the rows it carries
+(sndr, model_match, the noise budget of R4 and the SNDR part of R5), the logic's OpenROAD flow
+and its rows, the two planted faults that come with them, and the datasheet.
+
+CI (`make test`) takes about 40 minutes on 8 cores, most of it the whole-converter benches on
+transistors (convert about 15 minutes a corner, wakeup about 9, power about 8 at tt).
 
 ## Using it
 
