@@ -33,14 +33,14 @@ the worst over the corners, and the corner is named.
        slowly so the top-plate reset holds TOP.
      - convert: node_excursion_mv, TOP and both bridge nodes over the whole run, at every
        corner, limit 100 mV
-     - met, 29.5 mV (ff_hot)
+     - met, 27.2 mV (ff_hot)
    * - R2
      - An input pair big enough for 3 mV of offset loads an 80 fF DAC to alpha near 0.57, and a
        comparator at its noise limit then refers 1.4 mV to the input.
      - High
      - Unit 4 x 4 um (24.6 fF), Cs = 32 Cu = 0.79 pF a side.
      - alpha: alpha, cs_ff and ctop_ff with the real comparator as load, row dac_alpha >= 0.85
-     - met, 0.893 (ss_hot)
+     - met, 0.890 (ss_hot)
    * - R3
      - Long devices leak more at ff_hot in this kit, so a long tail with its gate grounded
        passes 0.2 to 3 uA against the 1 uA row.
@@ -48,7 +48,7 @@ the worst over the corners, and the corner is named.
      - Every static branch is cut by a minimum-length switch, PMOS gates go to VDDA, and the
        level shifters drive no PMOS from the other supply.
      - power_down at ff_hot, each block's share beside the total
-     - met, 0.207 uA (ff_hot)
+     - met, 0.206 uA (ff_hot): level shifters 0.119, DAC 0.061, comparator 0.021, bias 0.005
    * - R4
      - The noise budget's shares were summed without 1/alpha, so it did not reach its own
        total.
@@ -63,7 +63,8 @@ the worst over the corners, and the corner is named.
        mm_ok=1 on every unit.
      - dac_weights: dnl_max at every corner and in 30 fixed-seed mismatch samples at tt; the
        SNDR over the same samples is owed by the model's bench
-     - see the run below; SNDR open: the model is not built
+     - met: largest DNL 0.044 LSB (ff_hot), 0.490 LSB over the 30 samples, segment-boundary
+       sigma 0.066 LSB; SNDR open, the model is not built
    * - R6
      - At ss_cold short switches are off at mid-rail, and the mid-scale tau dip gives a third
        harmonic near -50 dBc.
@@ -72,14 +73,14 @@ the worst over the corners, and the corner is named.
        devices with a switched well.
      - sampling: tau at nine levels, its spread and the tracking error, at every corner; the
        planted fault short_sampling_switch must fail tracking_error
-     - met, tau 0.267 ns, spread 0.241 ns, 0.116 LSB (ss_cold)
+     - met, tau 0.267 ns, spread 0.241 ns, 0.116 LSB (ss_cold); the fault is caught
    * - R7
      - A latch with short NMOS inputs is off at the preamplifier's output level at ss_cold and
        takes over 30 ns.
      - High
      - Latch inputs 1 um long, 0.15 V of overdrive at ss_cold.
      - comp_delay at ss_cold, driven by the real preamplifier
-     - met, 1.88 ns (ss_cold)
+     - met, 2.56 ns on the extracted core (ss_cold)
    * - R8
      - Bit 0, DOUT and DRDY changed on one edge, and the code at 0 V was 511, not 512.
      - Medium
@@ -101,7 +102,7 @@ the worst over the corners, and the corner is named.
      - Medium
      - Reset switch sized for R6, its PMOS well switched to VDDA during the conversion.
      - sampling: top_droop_lsb at every corner
-     - met, 0.149 LSB (ff_hot)
+     - met, 0.138 LSB (ff_hot)
    * - S1
      - The latch resets on the CLK fall on which the control reads COMP, so with any clock-tree
        delay COMP is back at its reset level when read. The zero-delay RTL in d_cosim hides it.
@@ -127,7 +128,8 @@ the worst over the corners, and the corner is named.
      - Every control phase reaches VDDA through a level shifter.
      - power_down: a third window with VDD at 1.08 V under VDDA at 1.32 V; the range crossings
        run both orders
-     - met, 0.207 uA (ff_hot)
+     - met, 0.206 uA (ff_hot); the crossings give 0.169 uA with VDDA at 1.08 V under VDD at
+       1.32 V
    * - P1
      - The model's bench converts at least 12 DC inputs on transistors, about 51 core-minutes,
        and a fault aimed at its sndr row reruns it at every corner.
@@ -142,14 +144,14 @@ the worst over the corners, and the corner is named.
      - Medium
      - The first circuit fault is in a block that stays schematic.
      - the fault short_sampling_switch in spice/tg.sp, which fails tracking_error
-     - see the run below
+     - caught: tracking_error fails at ss_cold
    * - P3
      - A pair finger swapped out of the centroid fails no check, since nets and sizes are
        unchanged and the mismatch model has no gradient.
      - Low
      - The layout fault is an open or a spacing error that lvs or drc sees.
      - the layout fault in the comparator's own configuration
-     - see the run below
+     - caught: lvs fails on the floating gate
    * - P4
      - The bridge capacitor at one unit fails no 54 dB row (55.0 dB in a behavioural SAR).
      - Low
@@ -163,5 +165,6 @@ the worst over the corners, and the corner is named.
      - the logic's bench around the model
      - open: the model is not built
 
-Results: `signoff run signoff/bansar.toml` at commit 89e8db5, on the schematic with estimated
-wire loads. The rows marked "see the run below" were added after that run.
+Results: `signoff run signoff/bansar.toml` and `signoff run signoff/comparator.toml` at commit
+e1b7c07, with the comparator extracted and the other blocks as schematics with estimated wire
+loads. The crossings figure comes from the range crossings run (Range crossings).

@@ -180,9 +180,10 @@ weights below it. Steps of one bit alone, from code 0, read weights up to 5 % of
 preamplifier's input capacitance changes when its inputs are far apart (Design failures, DAC
 weights). The DNL and INL of all 1024 codes follow from the weights, with an endpoint fit.
 
-Without mismatch the weights are binary to 0.02 LSB, and the largest DNL is 0.044 LSB at ff_hot.
+Without mismatch the weights are binary to 0.05 LSB, and the largest DNL is 0.044 LSB at ff_hot.
 The sign-off's 30 fixed-seed mismatch samples at tt give a largest DNL of 0.114 to 0.490 LSB
-(`signoff run signoff/bansar.toml`, on the extracted comparator). A first set of 30 samples,
+and a segment-boundary error sigma of 0.066 LSB (`signoff run signoff/bansar.toml` at commit
+e1b7c07, on the extracted comparator). A first set of 30 samples,
 drawn with the schematic comparator in the netlist, reached 1.026 LSB in one sample, a code 2.03
 LSB wide at 511 (Design failures, DAC weights). Over that first set the mid-scale DNL had a
 sigma of 0.40 LSB against 0.32 LSB by hand, one MSB unit's weight a sigma of 0.22 %, and the

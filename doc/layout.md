@@ -55,8 +55,8 @@ and PB carry 12.46 fF and 12.52 fF of wiring, XA and XB 5.68 fF and 5.73 fF.
 
 ## Results
 
-From `signoff run signoff/comparator.toml`: DRC has no error, LVS matches, the extraction
-(parasitics "c") passes, and the one row holds at all four corners.
+From `signoff run signoff/comparator.toml` at commit e1b7c07: DRC has no error, LVS matches,
+the extraction (parasitics "c") passes, and the one row holds at all four corners.
 
 | corner | comp_delay at 1 mV, extracted (ns) | schematic (ns) |
 |---|---|---|
@@ -66,7 +66,15 @@ From `signoff run signoff/comparator.toml`: DRC has no error, LVS matches, the e
 | ff_hot | 0.494 | 0.340 |
 
 The limit is 12 ns. The schematic column is `signoff sim signoff/comparator.toml comp_delay
---corner CORNER --schematic`. The fault tests/faults/layout_dropped_via.patch leaves out the
+--corner CORNER --schematic`, without wire loads. In the whole sign-off at the same commit,
+against the last run with the schematic and its estimated wire loads (commit 89e8db5), the
+worst delay went from 1.88 to 2.56 ns (ss_cold), the offset sigma over 30 samples from 2.95 to
+3.14 mV (ff_hot), and the noise estimate from 0.336 to 0.301 mV rms (ss_hot). The drawn
+wiring puts more capacitance on PA and PB (12.5 fF against the 3 fF estimates) and on XA and
+XB (5.7 fF against 2 fF) than the schematic carried. That slows the preamplifier (its output
+RC is 1.76 ns at ss_hot), and it also narrows the preamplifier's noise bandwidth and lowers the
+latch's kT/C, so the noise estimate falls while the delay grows. The kit-rule check
+(`make kit-rules`) finds no violation of LU.b or the wide-line spacing in this layout. The fault tests/faults/layout_dropped_via.patch leaves out the
 Via2 that joins one input finger's gate to INP; LVS reports the floating gate.
 
 ## Rebuilding
