@@ -96,7 +96,7 @@ in signoff/pending.
 | `make bench-test` | runs the short tests of the benches' own measurements |
 | `make test` | every build and test above, then both sign-offs, signoff/bansar.toml and signoff/comparator.toml (what CI runs) |
 | `make results` | writes the results table above from the last sign-off run |
-| `make crossings` | each block's shortest bench at the range crossings, once, outside CI (doc/crossings.md) |
+| `make crossings` | each block's shortest bench at the range crossings, once, outside CI (Range crossings) |
 
 ## Layout of the repository
 
