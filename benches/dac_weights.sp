@@ -119,6 +119,7 @@ let top_diff = v(topp) - v(topn)
 * TOPP - TOPN 1 ns before the end of each level: A at 4 T, B at 5 T, A at 6 T of each slot
 let tclk = 38.46e-9
 let carry = vector(10)
+let top_a = vector(10)
 let missing = 0
 let s = 0
 while s lt 10
@@ -133,6 +134,7 @@ while s lt 10
   meas tran level_a2 find top_diff at=$&t_a2
   let missing = missing + (level_a1 eq -999) + (level_b eq -999) + (level_a2 eq -999)
   let carry[9 - s] = level_b - 0.5*(level_a1 + level_a2)
+  let top_a[s] = level_a1
   let s = s + 1
 end
 if missing gt 0
@@ -162,6 +164,10 @@ let seg_err_lsb = carry[5]/lsb - 1
 let w5_rel_err_pct = (weight_lsb[5]/32 - 1)*100
 let dnl_mid_lsb = dnl[510]
 let lsb_mv = lsb*1000
+* TOPP - TOPN at code 511 with 0 V sampled (slot 0) and at code 767 with VREF/2 (slot 1): the
+* model takes its zero and its input gain from them
+let top_511_mv = top_a[0]*1000
+let top_767_mv = top_a[1]*1000
 let dnl_max_lsb = dnl_max
 let inl_max_lsb = inl_max
 let w9_lsb = weight_lsb[9]
@@ -190,5 +196,7 @@ echo "seg_err_lsb = $&seg_err_lsb"
 echo "dnl_mid_lsb = $&dnl_mid_lsb"
 echo "w5_rel_err_pct = $&w5_rel_err_pct"
 echo "lsb_mv = $&lsb_mv"
+echo "top_511_mv = $&top_511_mv"
+echo "top_767_mv = $&top_767_mv"
 .endc
 .end

@@ -1,0 +1,102 @@
+# Real-number model
+
+`model/bansar_rnm.sv` (module `bansar_rnm`) is the macro for the chip's simulations. Its pins
+are those of the macro, with the analog ones as reals, and it contains the real conversion
+control, `rtl/sar_ctrl.sv`. Only the analog half is written as equations, and every figure in
+them is measured by block simulations at the corner that the model stands for.
+
+| pin | type | meaning |
+|---|---|---|
+| INP, INN | input real | input pins, V |
+| VREF | input real | DAC reference, V; the weights scale with it |
+| CLK, PD | input | as on the macro |
+| DOUT[9:0], DRDY | output | as on the macro |
+
+The parameter NWAIT is passed to `sar_ctrl`.
+
+## Equations
+
+The comparator sees the difference of the two top plates, and the model works in that
+difference. For a trial code c on DP (DN is its complement) and a sampled input difference v,
+
+    x(c) = top_zero + sum of w_k over the bits k set in c  -  gain * v  -  offset  +  noise * n
+
+where n is a fresh standard normal draw for each decision. COMP = 1 (trial too high) when x > 0.
+With the ideal set (gain 1, w_k = VREF 2^k / 512, top_zero = -(sum of w_k) / 2) the search ends
+on floor(512 v / VREF + 511.5), the ideal code of Conversion control, section Operation.
+
+**Sampling.** At TRST's fall each side is taken at its current level, less the lag of a switch
+that tracks a moving input through its time constant tau(level), and plus a kT/C draw:
+
+    v_side = level - tau(level) * slope + sqrt(k T gain / Cs) * n
+
+The top plate holds Cs / gain when it is released, so sqrt(k T gain / Cs) is its kT/C referred
+to the input. An input is read as a ramp between its last two updates and carried along it to
+the sampling instant, so a sine driven on a fine step is sampled where it is, not where it was at
+its last update. An input that has not moved for 10 ns is taken as held, so a DC step is never
+extrapolated.
+
+**Decision delay.** The delay against the overdrive |x| is interpolated in log |x| between the
+measured points and extended below the smallest one along the latch's regeneration slope, so an
+overdrive of zero never decides. COMP takes the decision after that delay. If CLKC falls first,
+the latch resets undecided and COMP keeps its last value, as the SR latch does.
+
+**Wake-up.** After PDI falls the comparator decides nothing until the bias has settled (the
+measured settling time). This is the model's simplification of the transistors, whose first
+decisions are slow and then wrong while VBN and VCMT rise. With NWAIT = 8 the first sample comes
+308 ns after PDI falls, later than the bias settles at every corner, so a normal wake-up is not
+affected.
+
+## Parameters
+
+The model reads its parameters from a file given as `+bansar_params=FILE`, one `name value`
+per line. A missing or unknown name, or an unreadable line, stops the simulation. Without the
+plusarg the model runs its ideal set (no offset, noise, delay or tracking error, binary
+weights, no settling time) and prints a line saying so. `+bansar_seed=N` sets the seed of the
+noise draws.
+
+| name | unit | measured by |
+|---|---|---|
+| w0_v .. w9_v | V at the comparator's input | benches/dac_weights.sp, both sides with the bridge and the comparator's load, each bit's major carry at balanced tops |
+| top_zero_v, gain | V, V/V | the same run: TOPP - TOPN at code 511 with 0 V sampled and at code 767 with VREF/2 sampled. The DAC side of the two differs by w9 - w8, so gain = (w9 - w8 - (x767 - x511)) / (VREF/2) and top_zero = x511 - (w0 + ... + w8) |
+| vref_v | V | the corner's VREF, at which the weights were measured |
+| offset_v | V | benches/comp_offset.sp, bisection on the decision |
+| noise_v | V rms | benches/comp_noise.sp, an estimate from .noise of the preamplifier with the latch referred through its gain |
+| delay_od_v_N, delay_ns_N | V, ns | benches/comp_delay.sp at 0.1, 1, 10 and 100 mV after a 0.5 V opposite residue, the worse polarity |
+| track_level_v_N, track_tau_ns_N | V, ns | benches/sampling.sp up to its tau fit (the first 640 ns): the charge-weighted delay of the sampled plates at nine input levels |
+| cs_f | F | benches/model/cs.sp: the charge one side's top plate takes from a 0.6 V input ramp |
+| bias_settle_ns | ns | benches/bias_settle.sp: PD release to VBN and VCMT within 1 mV |
+| temp_c, seed | C, - | the corner's temperature; the run's seed |
+
+## Benches
+
+`benches/model/model.py` runs every block deck above on the corner's netlists (signoff's
+header and cells, the comparator extracted), writes the parameter file in its run folder,
+compiles the model with `benches/model/tb_model.sv` there, and runs it. Nothing is shared
+between runs.
+
+| bench | runs | prints |
+|---|---|---|
+| model | every corner: all parameters; the model on a coherent sine of 1024 conversions, 497 periods (0.9707 MHz), -1 dBFS, no window; the 12 DC inputs of tests/cases/model_dc_inputs.txt on the model and on the whole converter in transistors, with a warm-up conversion first | sndr_db, sfdr_db, enob, code_error_lsb (largest model-transistor difference), the noise budget |
+| model_mismatch | 30 fixed-seed mismatch samples at tt: offset, noise, weights and Cs of the sample; no comparator delay, tracking error or settling time, and the bench says so | sndr_db (row sndr_mismatch, at least 54 dB in every sample) |
+| model_dac | tt: the DAC weights alone, every other parameter ideal | sndr_db (row sndr_dac, at least 54 dB), the DAC's planted fault's row |
+
+The DC inputs lie a quarter LSB either side of the major carries into 256, 512 and 768 and of
+six multiples of 32. There the weights, the gain and the offset decide the code, and each input
+takes one conversion of about a minute of one core on transistors.
+
+## Noise budget
+
+The model bench prints the budget of design review R4 from the measured pieces, each as an rms
+error at the input:
+
+| piece | from |
+|---|---|
+| quantisation | LSB / sqrt(12), LSB = 2 VREF / 1024 |
+| comparator | noise_v / gain |
+| kT/C | sqrt(2 k T / (gain Cs)) for the two sides |
+| tracking | the lag of each side on the -1 dBFS sine, less the part that is the same at every level (a fixed delay, fitted out against the slope) |
+| DAC | each visited code's level from the weights against the straight line through them, over one period of the sine |
+
+Their root sum and the SNDR it predicts (budget_total_mv, budget_sndr_db) are printed beside
+the SNDR the model gives.
