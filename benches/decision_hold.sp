@@ -41,7 +41,7 @@ XHOLD outp outn comp compb vdda 0 srlatch
 XLCOMP comp comp_l vdda vddl 0 lvlshift
 CCOMP comp_l 0 5f
 
-.save v(vdda) v(vddl) v(clkc) v(comp_l) v(vdiff)
+.save v(vdda) v(vddl) v(clk_l) v(clkc) v(comp_l) v(vdiff)
 .tran 50p {20n + 14*tclk} 0 200p
 
 .control
@@ -68,6 +68,32 @@ while k le 12
   let k = k + 1
 end
 echo "hold_errors = $&errors"
+
+* CLKC port to COMP port: logic-level CLKC rise to COMP's change, both at VDD/2
+let dmax = 0
+let dmin = 1
+let k = 1
+while k le 12
+  let ts = 20e-9 + k*38.461538e-9 - 1e-9
+  let tdec = -1
+  meas tran tdec trig v(clk_l) val=$&vhalf rise=1 td=$&ts targ v(comp_l) val=$&vhalf cross=1 td=$&ts
+  * a failed measure keeps its old value
+  if tdec le 0 or tdec ge 19e-9
+    echo "ERROR: no COMP change after decision $&k"
+    quit 1
+  end
+  if tdec gt dmax
+    let dmax = tdec
+  end
+  if tdec lt dmin
+    let dmin = tdec
+  end
+  let k = k + 1
+end
+let comp_path_ns = dmax*1e9
+let comp_path_min_ns = dmin*1e9
+echo "comp_path_ns = $&comp_path_ns"
+echo "comp_path_min_ns = $&comp_path_min_ns"
 quit 0
 .endc
 .end
