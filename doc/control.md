@@ -174,3 +174,50 @@ or stops before that line.
 | unknowns | any X or Z on any output, 1 ps after it changes, from time zero on |
 
 A run gave `failures = 0` with 1393 codes checked and `wake_rises = 21`, `wake_ns = 807.16`.
+
+`make -s rtl-test` also runs two benches around the real-number model (Real-number model) with
+its ideal parameter set, which they check is in force. Each prints its figures and its own
+failure count, and the target ends with `failures = N`, the sum over the three benches. This is
+the figure of the rtl_failures row.
+
+| bench | what is checked |
+|---|---|
+| tests/rtl/tb_bansar_rnm.sv | model and control together: every code's centre, inputs beyond both ends, inputs 1e-3 and 1e-6 LSB either side of the transitions into 1, 256, 512, 768 and 1023 and 1e-3 LSB either side of every multiple of 32, a spread at VREF = 0.9 V, 300 random inputs with the common mode between 0.45 and 0.55 V, each exact; a coherent sine of 1024 conversions (497 periods, -1 dBFS, 0.5 ns steps), each code against the ideal code of the input at its sampling instant |
+| tests/rtl/tb_reset.sv | two macros from time zero, one with its clock stopped and one running; after every change of any output, of PD or of CLK, no X or Z on DOUT, DRDY, COMP or any output of sar_ctrl; the power-down state until PDI falls, the first DRDY on rise 21 and its code. Cases: PD high from time zero with the clock stopped, released while stopped, then the clock started; PD entered and released with the clock running; PD entered with the clock running, the clock stopped low or high, PD released, the clock restarted; the clock stopped mid-conversion with CLKC high; a 4 ns PD |
+
+Each DC input is set one cycle before its sampling instant and replaced 1 ns after it by a value
+half a full scale away, so a sample taken a cycle early or late gives a wrong code. With the
+ideal set a DC code must be exact. For the sine the model extrapolates each side along its last
+two updates (0.5 ns apart), which bounds the error at A w^2 h^2, 8.3 uV or 0.004 LSB, so every
+sine code must be the ideal code too.
+
+The planted logic fault (tests/faults/dout_from_trial.patch) loads DOUT from the trial in place
+of the decided code at the fall of cycle 12, so bit 0 always reads 1. Applied to a copy, the
+benches count 20089 failures.
+
+## Logic flow
+
+`flow/run.sh` takes `sar_ctrl` through the kit's stock OpenROAD flow (ihp-sg13g2) from synthesis
+to route and the final report, in `build/flow` on two threads, and prints `setup_slack_ns`,
+`hold_slack_ns` and `route_violations`. `make logic-flow` runs it, and so does the sign-off's
+command bench `logic_flow`. The flow repairs and times the slow and fast Liberty corners together
+with a 5 % derate (early 0.95, late 1.05). The clock tree keeps a fanout of 8, the routing tracks
+sit on the cells' grid, and the fillers go in before detailed routing.
+
+| constraint | value | reason |
+|---|---|---|
+| CLK | 38.461538 ns | 26 MHz |
+| CLKC | generated, -combinational, on the gate's output, forwarded to the port | behind a gate OpenSTA can trace a clock's late latency through the enable's register; COMP counts from the port |
+| CLKC gate | converting reaches the gate after the CLK fall | otherwise CLKC glitches high and the comparator takes a false decision; OpenSTA infers no gating check here, so the SDC adds one |
+| COMP input delay | -max 3.47, -min 0.86 ns from CLKC's rise | decision_hold, CLKC at the logic's level to COMP at the logic's level over twelve 2 mV decisions: 3.4624 ns at ss_cold, 0.86874 ns at ff_hot (design review S1) |
+| PD | false path | asynchronous; its fall reaches the registers only through the synchroniser |
+| PDI, TRST, SMP, DP, DN | -max 11.6 ns before each CLK edge | DAC settling to 0.25 LSB takes 8.6 ns at ss_cold, plus 3 ns for the level shifter, SMP's break-before-make and margin |
+| DOUT, DRDY | -max 9.6, -min -0.3 ns | a quarter period for the chip's wiring and register; 0.05 ns hold with 0.25 ns of clock skew |
+
+The 3 ns shifter margin, the DOUT and DRDY budgets and the 15 and 20 fF loads are estimates,
+not measurements. A run at a0d7f75 with the delay figures added to decision_hold gave a setup
+slack of 5.53 ns (DN through PDI's gating, launched at a CLK rise), a hold slack of 0.083 ns
+(DRDY at the fast corner) and 0 route violations in 109 s, on 4795 um2 of cells in a 153 x
+153 um die. COMP has 13.6 ns of setup and 20.5 ns of hold slack, and the CLKC gate 0.22 ns to
+spare at the fast corner. The flow's slack comes from one session with both corners loaded;
+OpenSTA with one corner at a time on the routed layout gave a hold slack of 0.090 ns.

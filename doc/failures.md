@@ -104,3 +104,16 @@ Each entry says what failed, why, and what fixed it.
   largest DNL over the 30 samples is 0.490 LSB, so the row is met. Nothing was changed in the
   design for that. The risk stays: a 5 x 5 um unit would lower the sigma by a fifth, at the
   cost of Cs, alpha, the sampling switches' widths and every converter figure.
+
+## Real-number model
+
+- **The model converted an input held from time zero as 0 V** (tests/rtl/tb_reset.sv, first
+  run: 26 code errors, code 511 where 670 was expected). The model picked up its inputs
+  only on a value change, and a real port declared with its value has none. Fix: at the
+  sampling instant a side that has never changed is read from its port. The case stays in the
+  reset test.
+- **Cs read from the input's charge was 1.41 pF against 0.79 pF** (model bench, first cut, tt).
+  The charge that the input pin gives over a ramp also fills the sampling switches' channels,
+  whose charge moves with the input level, and their junctions. kT/C is set by the plates that
+  the top plate holds, so Cs is now read as the charge the top plate takes from the input ramp
+  through an ammeter (benches/model/cs.sp): 788.5 fF at tt, as the alpha bench gives.
