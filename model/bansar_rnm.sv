@@ -60,10 +60,11 @@ module bansar_rnm #(
   real cs = 0.0;  // sampling capacitance of one side, F (0: no kT/C)
   real temp_c = 27.0;
   real bias_settle = 0.0;  // ns after PDI falls
+  real top_lag = 0.0;  // ns, sampling lag from the top plate's reset
   int  seed = 1;
 
   // names: the required scalars and weights first, then table points
-  localparam int REQUIRED = 19;
+  localparam int REQUIRED = 20;
   localparam int PARAMETER_NAMES = REQUIRED + 4 * MAX_POINTS;
   string names[PARAMETER_NAMES];
 
@@ -77,7 +78,8 @@ module bansar_rnm #(
     names[6]  = "temp_c";
     names[7]  = "bias_settle_ns";
     names[8]  = "seed";
-    for (int k = 0; k < 10; k++) names[9+k] = $sformatf("w%0d_v", k);
+    names[9]  = "top_lag_ns";
+    for (int k = 0; k < 10; k++) names[10+k] = $sformatf("w%0d_v", k);
     for (int i = 0; i < MAX_POINTS; i++) begin
       names[REQUIRED+i] = $sformatf("delay_od_v_%0d", i);
       names[REQUIRED+MAX_POINTS+i] = $sformatf("delay_ns_%0d", i);
@@ -127,7 +129,8 @@ module bansar_rnm #(
     else if (idx == 6) temp_c = value;
     else if (idx == 7) bias_settle = value;
     else if (idx == 8) seed = int'(value);
-    else if (idx < REQUIRED) weight[idx-9] = value;
+    else if (idx == 9) top_lag = value;
+    else if (idx < REQUIRED) weight[idx-10] = value;
     else begin
       point = (idx - REQUIRED) % MAX_POINTS;
       case ((idx - REQUIRED) / MAX_POINTS)
@@ -216,7 +219,8 @@ module bansar_rnm #(
 
   // An input updated on a fine time step is a ramp between updates, carried on to now; one
   // that has not moved for RAMP_GAP is held. A bottom plate tracking a ramp through the switch
-  // lags it by the switch's time constant at that level.
+  // lags it by the switch's time constant at that level. The top plate's reset holds TOP against
+  // the plates' current while tracking, which delays the sample by a further fixed lag.
   function automatic real sampled_side(input real last, input real previous, input realtime at,
                                        input realtime previous_at);
     real slope, level;
@@ -225,7 +229,7 @@ module bansar_rnm #(
         $realtime - at <= RAMP_GAP)
       slope = (last - previous) / (at - previous_at);
     level = last + slope * ($realtime - at);
-    return level - track_time(level) * slope;
+    return level - (track_time(level) + top_lag) * slope;
   endfunction
 
   // sampling at the TRST fall, with kT/C of each side

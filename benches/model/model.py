@@ -16,6 +16,10 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 SINE_SAMPLES = 1024
 SINE_CYCLES = 497
 SINE_DBFS = -1.0
+# No sample falls on the sine's zero crossing: with one there, the samples come in exact
+# opposite pairs and the ideal quantiser's error is no longer spread evenly (60.7 dB against
+# about 61.1 dB with the ideal set)
+SINE_LEAD_NS = 100.0
 # overdrives of comp_delay's figures, V
 DELAY_FIGURES = [(1e-4, "delay_0p1mv_ns"), (1e-3, "delay_ns"), (1e-2, "delay_10mv_ns"), (1e-1, "delay_100mv_ns")]
 
@@ -121,11 +125,17 @@ def measure_dac(env, parameters):
 
 TRACK_LEVELS = [0.05, 0.15, 0.25, 0.35, 0.5, 0.65, 0.75, 0.85, 0.95]
 TRACK_CONTROL = [
-    "* tau at each level",
-    "if tau_bad > 0",
+    "* tau at each level; the shift of TOPP, held by its reset switch, while INP ramps at 10 mV/ns",
+    "let top_before = -999",
+    "let top_ramp = -999",
+    "meas tran top_before find v(topp) at=395n",
+    "meas tran top_ramp find v(topp) at=450n",
+    "if tau_bad > 0 | top_before eq -999 | top_ramp eq -999",
     "  echo \"ERROR track: a measure failed\"",
     "  quit 1",
     "end",
+    "let top_shift_mv = (top_ramp - top_before)*1000",
+    "echo \"top_shift_mv = $&top_shift_mv\"",
 ] + ["let tau_%d_ns = tau[%d]*1e9\necho \"tau_%d_ns = $&tau_%d_ns\"" % (i, i, i, i) for i in range(9)]
 
 
@@ -137,6 +147,11 @@ def measure_sampling(env, parameters):
     for i, (level, tau) in enumerate(zip(TRACK_LEVELS, taus)):
         parameters["track_level_v_%d" % i] = level
         parameters["track_tau_ns_%d" % i] = tau
+    # While tracking, the reset switch holds TOP against the current that the sampled plates
+    # pass, so TOP is ahead of VCMT by R Cs times the slope when it is released: the sample
+    # lags by that over the gain, on top of the switch's own lag
+    shift = need(figures, ["top_shift_mv"], "track")[0] * 1e-3
+    parameters["top_lag_ns"] = shift / 0.01 / parameters["gain"]
 
 
 def measure_cs(env, parameters):
@@ -172,7 +187,7 @@ def build_model(env):
 def run_model(env, image, parameter_file, mode, tag):
     codes = os.path.join(env["SIGNOFF_DIR"], "model_%s.txt" % tag)
     log = os.path.join(env["SIGNOFF_DIR"], "model_%s.log" % tag)
-    command = ["vvp", "-n", image, "+codes=" + codes, mode]
+    command = ["vvp", "-n", image, "+codes=" + codes] + mode.split()
     if parameter_file:
         command.append("+bansar_params=" + parameter_file)
     with open(log, "w") as f:
@@ -201,7 +216,8 @@ def spectrum(codes, cycles):
 
 
 def model_sine(env, image, parameter_file, tag):
-    rows = run_model(env, image, parameter_file, "+sine=%d,%d,%g" % (SINE_SAMPLES, SINE_CYCLES, SINE_DBFS), tag)
+    rows = run_model(env, image, parameter_file, "+sine=%d,%d,%g +sine_lead_ns=%g"
+                     % (SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, SINE_LEAD_NS), tag)
     codes = [int(r[0]) for r in rows]
     if len(codes) != SINE_SAMPLES:
         raise BenchError("the model gave %d codes of %d" % (len(codes), SINE_SAMPLES))
@@ -400,6 +416,7 @@ def measure_all(env, parameters):
         measure_dac(env, parameters)
         measure_cs(env, parameters)
         parameters["bias_settle_ns"] = 0.0
+        parameters["top_lag_ns"] = 0.0
     else:
         measure_comparator(env, parameters)
         measure_dac(env, parameters)
@@ -440,6 +457,7 @@ def run_corner(env, parameters):
     report("budget_total_mv", total * 1e3)
     report("budget_sndr_db", predicted)
     report("gain", parameters["gain"])
+    report("top_lag_ns", parameters["top_lag_ns"])
     report("offset_mv", parameters["offset_v"] * 1e3)
     report("cs_ff", parameters["cs_f"] * 1e15)
     report("bias_settle_ns", parameters["bias_settle_ns"])
@@ -463,7 +481,7 @@ def run_dac(env, parameters):
     """The DAC's weights alone: every other parameter of the model ideal."""
     print("note: only the DAC weights are measured; offset, noise, delay, tracking and settling are ideal")
     measure_dac(env, parameters)
-    parameters.update({"offset_v": 0.0, "noise_v": 0.0, "cs_f": 0.0, "bias_settle_ns": 0.0})
+    parameters.update({"offset_v": 0.0, "noise_v": 0.0, "cs_f": 0.0, "bias_settle_ns": 0.0, "top_lag_ns": 0.0})
     parameter_file = write_parameters(env, parameters)
     image = build_model(env)
     sndr, sfdr, enob, _ = model_sine(env, image, parameter_file, "sine")
@@ -477,9 +495,11 @@ def run_linearity(env, parameters):
     parameter_file = measure_all(env, parameters)
     image = build_model(env)
     vref = parameters["vref_v"]
-    hits_per_code = 64
-    steps = 1024 * hits_per_code
-    low, high = -vref * (1 + 4 / 1024), vref * (1 + 4 / 1024)
+    # 32 LSB past each end, so that an offset of several sigma still leaves codes 1 and 1022
+    # whole on the ramp
+    hits_per_code = 256
+    steps = 1088 * hits_per_code
+    low, high = -vref * (1 + 64 / 1024), vref * (1 + 64 / 1024)
     ramp = os.path.join(env["SIGNOFF_DIR"], "ramp.txt")
     with open(ramp, "w") as f:
         f.writelines("%.9f\n" % (low + (high - low) * (i + 0.5) / steps) for i in range(steps))
