@@ -32,6 +32,9 @@ include rtl/rtl.mk
 include layout/layout.mk
 include scripts/kit_rules.mk
 include tests/bench/bench.mk
+include benches/model/model.mk
+include flow/flow.mk
+include scripts/datasheet.mk
 
 clean:
 	rm -rf $(BUILD)
