@@ -117,3 +117,15 @@ Each entry says what failed, why, and what fixed it.
   whose charge moves with the input level, and their junctions. kT/C is set by the plates that
   the top plate holds, so Cs is now read as the charge the top plate takes from the input ramp
   through an ammeter (benches/model/cs.sp): 788.5 fF at tt, as the alpha bench gives.
+- **On a sine the model's codes missed the transistors' by up to 4 LSB** (make sine-transistor,
+  first run at tt: 29 of 32 codes apart, transistors 60.5 dB against the model's 56.9 dB). The
+  transistors sampled the input about 1.6 ns before TRST fell. While tracking, the top-plate
+  reset holds TOP against the current of the sampled plates, so TOP is ahead of VCMT by R Cs
+  times the slope when it is released, and the sample lags by about R C_top. The model knew only
+  the bottom plates' 0.03 to 0.1 ns. Fix: the model takes that lag from TOPP's shift on the
+  sampling deck's ramp (top_lag_ns, 1.59 ns at tt). With it the same 32 codes differ by at
+  most 1 LSB. The lag is a fixed delay, so the converter's SNDR does not suffer from it.
+- **The ideal set gave 60.7 dB where 61.0 dB was expected** (model bench, after the sine's phase
+  was tied to the sampling instants). With a sample exactly on the zero crossing the samples
+  come in exact opposite pairs and the quantisation error does not spread evenly. Fix: the
+  SNDR sine's zero crossing sits 100 ns before a sampling instant (61.1 dB with the ideal set).

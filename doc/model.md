@@ -25,13 +25,19 @@ where n is a fresh standard normal draw for each decision. COMP = 1 (trial too h
 With the ideal set (gain 1, w_k = VREF 2^k / 512, top_zero = -(sum of w_k) / 2) the search ends
 on floor(512 v / VREF + 511.5), the ideal code of Conversion control, section Operation.
 
-**Sampling.** At TRST's fall each side is taken at its current level, less the lag of a switch
-that tracks a moving input through its time constant tau(level), and plus a kT/C draw:
+**Sampling.** At TRST's fall each side is taken at its current level, less two lags, and plus a
+kT/C draw:
 
-    v_side = level - tau(level) * slope + sqrt(k T gain / Cs) * n
+    v_side = level - (tau(level) + top_lag) * slope + sqrt(k T gain / Cs) * n
 
-The top plate holds Cs / gain when it is released, so sqrt(k T gain / Cs) is its kT/C referred
-to the input. An input is read as a ramp between its last two updates and carried along it to
+tau(level) is the bottom plates' lag behind the pin through the sampling switch. top_lag comes
+from the top plate's reset. While tracking, the reset switch holds TOP against the current that
+the sampled plates pass, so TOP sits ahead of VCMT by R Cs times the slope, and that charge is
+kept when TOP is released. The sample then lags the pin by about R C_top, 1.6 ns at tt, which is
+far more than the switch's own 0.03 to 0.1 ns. It is the same at every level, so it is a delay
+and costs no SNDR, but without it the model's codes on a sine missed the transistors' by up to
+4 LSB (Design failures). The top plate holds Cs / gain when it is released, so
+sqrt(k T gain / Cs) is its kT/C referred to the input. An input is read as a ramp between its last two updates and carried along it to
 the sampling instant, so a sine driven on a fine step is sampled where it is, not where it was at
 its last update. An input that has not moved for 10 ns is taken as held, so a DC step is never
 extrapolated.
@@ -64,6 +70,7 @@ noise draws.
 | noise_v | V rms | benches/comp_noise.sp, an estimate from .noise of the preamplifier with the latch referred through its gain |
 | delay_od_v_N, delay_ns_N | V, ns | benches/comp_delay.sp at 0.1, 1, 10 and 100 mV after a 0.5 V opposite residue, the worse polarity |
 | track_level_v_N, track_tau_ns_N | V, ns | benches/sampling.sp up to its tau fit (the first 640 ns): the charge-weighted delay of the sampled plates at nine input levels |
+| top_lag_ns | ns | the same run: TOPP's shift while INP ramps at 10 mV/ns with TRST high, over the gain and the slope |
 | cs_f | F | benches/model/cs.sp: the charge one side's top plate takes from a 0.6 V input ramp |
 | bias_settle_ns | ns | benches/bias_settle.sp: PD release to VBN and VCMT within 1 mV |
 | temp_c, seed | C, - | the corner's temperature; the run's seed |
@@ -77,9 +84,15 @@ between runs.
 
 | bench | runs | prints |
 |---|---|---|
-| model | every corner: all parameters; the model on a coherent sine of 1024 conversions, 497 periods (0.9707 MHz), -1 dBFS, no window; the 12 DC inputs of tests/cases/model_dc_inputs.txt on the model and on the whole converter in transistors, with a warm-up conversion first | sndr_db, sfdr_db, enob, code_error_lsb (largest model-transistor difference), the noise budget |
+| model | every corner: all parameters; the model on a coherent sine of 1024 conversions, 497 periods (0.9707 MHz), -1 dBFS, no window; the 12 DC inputs of tests/cases/model_dc_inputs.txt on the model and on the whole converter in transistors, with a warm-up conversion first | sndr_db, sfdr_db, enob, code_error_lsb (largest model-transistor difference), code_error_quiet_lsb (the same with the model's noise off), the noise budget |
 | model_mismatch | 30 fixed-seed mismatch samples at tt: offset, noise, weights and Cs of the sample; no comparator delay, tracking error or settling time, and the bench says so | sndr_db (row sndr_mismatch, at least 54 dB in every sample) |
 | model_dac | tt: the DAC weights alone, every other parameter ideal | sndr_db (row sndr_dac, at least 54 dB), the DAC's planted fault's row |
+
+The sine's phase puts its zero crossing 100 ns before a sampling instant. With a sample on the
+zero crossing the samples come in exact opposite pairs, and even the ideal set gives 60.7 dB
+in place of about 61.1 dB. Transistors are noiseless in a transient, while the model draws its
+comparator noise and kT/C, so at a quarter LSB from a transition a draw can move the model's
+code by one. code_error_quiet_lsb shows the agreement of everything else.
 
 The DC inputs lie a quarter LSB either side of the major carries into 256, 512 and 768 and of
 six multiples of 32. There the weights, the gain and the offset decide the code, and each input
