@@ -15,7 +15,7 @@ sim: cosim
 # what CI runs: every build and the project's own tests, then both sign-offs
 test: cosim rtl-test bench-test kit-rules-test layout kit-rules
 	@mkdir -p $(BUILD)
-	@echo "== signoff/pending: open items"; cat signoff/pending
+	@echo "== signoff/pending: open items"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run signoff/comparator.toml 2>&1 | tee $(BUILD)/signoff-comparator.log; test $${PIPESTATUS[0]} -eq 0
 

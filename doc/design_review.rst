@@ -55,7 +55,9 @@ the worst over the corners, and the corner is named.
      - Medium
      - alpha in every term, and Cs >= 0.45 pF.
      - the model's bench prints the budget from measured pieces beside its SNDR
-     - open: the model is not built
+     - met: at ss_hot, the worst corner, quantisation 0.564, comparator 0.347, kT/C 0.115,
+       tracking 0.090 and DAC 0.003 mV rms, 0.678 mV in all; the budget predicts 59.37 dB and
+       the model gives 59.45 dB
    * - R5
      - With 2.5 fF units the bridge's matching alone gave 0.25 LSB at the segment boundary.
      - Medium
@@ -64,7 +66,7 @@ the worst over the corners, and the corner is named.
      - dac_weights: dnl_max at every corner and in 30 fixed-seed mismatch samples at tt; the
        SNDR over the same samples is owed by the model's bench
      - met: largest DNL 0.044 LSB (ff_hot), 0.490 LSB over the 30 samples, segment-boundary
-       sigma 0.066 LSB; SNDR open, the model is not built
+       sigma 0.066 LSB; the model's SNDR at least 59.1 dB over the 30 samples
    * - R6
      - At ss_cold short switches are off at mid-rail, and the mid-scale tau dip gives a third
        harmonic near -50 dBc.
@@ -111,7 +113,8 @@ the worst over the corners, and the corner is named.
        give COMP a minimum input delay.
      - decision_hold: COMP after the level shifter holds each of twelve 2 mV decisions through
        the CLKC fall, at every corner (with COMP taken from OUTP, 6 errors)
-     - met, 0 errors; the flow's input delay open
+     - met, 0 errors; the flow takes COMP at 0.86 to 3.47 ns after CLKC (decision_hold's
+       comp_path figures), with 13.6 ns of setup and 20.5 ns of hold slack
    * - S2
      - An input 0.5 LSB below the 768 transition leaves about 2 mV after the MSB trials, and a
        preamplifier still recovering from a 0.45 V residue keeps bit 8 wrongly.
@@ -137,7 +140,7 @@ the worst over the corners, and the corner is named.
      - The model's circuit fault aims at a short bench of the project's own at tt, and each
        bench's core-minutes are reported against the 30-minute aim.
      - CI's minutes and each bench's core-minutes in the closing note of each landing
-     - open: the model is not built
+     - reported: the DAC's fault reruns model_dac at tt alone; CI's minutes in the README
    * - P2
      - A circuit fault in the comparator's schematic stops reaching simulation once the core is
        drawn, because the extracted netlist replaces it.
@@ -157,14 +160,14 @@ the worst over the corners, and the corner is named.
      - Low
      - That example is dropped. One MSB unit left out remains for the model's fault.
      - the model's fault
-     - open: the model is not built
+     - caught: with one MSB unit left out, sndr_dac falls to 33.3 dB
    * - P5
      - The logic's bench has no corner and no measured parameter set it may use.
      - Medium
      - The logic's bench runs the model with its ideal set and says so.
      - the logic's bench around the model
-     - open: the model is not built
+     - met: 0 failures, the bench prints that the ideal set is in force
 
 Results: `signoff run signoff/bansar.toml` and `signoff run signoff/comparator.toml` at commit
-e1b7c07, with the comparator extracted and the other blocks as schematics with estimated wire
+3ec26e7, with the comparator extracted and the other blocks as schematics with estimated wire
 loads. The crossings figure comes from the range crossings run (Range crossings).

@@ -48,6 +48,7 @@ def netlists(spec_dir, bench):
 def with_netlists(table, spec_dir):
     rows, benches = config_rows(CONFIG)
     commands = {b["name"] for b in benches if "command" in b}
+    bench_of = {b["name"]: b for b in benches}
     about_bench = {r.get("about", ""): r["figure"].split(".")[0] for r in rows}
     out = []
     for k, line in enumerate(table.splitlines()):
@@ -65,6 +66,10 @@ def with_netlists(table, spec_dir):
             where = "comparator layout"
         elif bench not in {b["name"] for b in benches}:
             where = "not built"
+        elif bench in commands and "cell" in bench_of[bench]:
+            where = "model, its parameters from " + (netlists(spec_dir, bench) or "no run")
+        elif bench == "logic_flow":
+            where = "logic, stock OpenROAD flow"
         elif bench in commands:
             where = "logic (RTL)"
         elif not (spec_dir / bench).is_dir():

@@ -113,3 +113,51 @@ error at the input:
 
 Their root sum and the SNDR it predicts (budget_total_mv, budget_sndr_db) are printed beside
 the SNDR the model gives.
+
+## Sine on transistors
+
+`make sine-transistor` converts a coherent sine of 32 conversions (15 periods, 0.9375 MHz,
+-1 dBFS) on transistors at tt, after a warm-up conversion, and runs the model on the same 32
+samples with the parameters it measured in the same run. The model samples on CLK's rise
+itself, while the converter's TRST crosses VDD/2 0.21 ns later, so the model's sine is shifted
+by that lead. With only 32 samples, both SNDRs are coarse estimates.
+
+| figure | transistors | model |
+|---|---|---|
+| SNDR, 32 samples | 60.47 dB | 59.65 dB |
+| largest code difference | 1 LSB | |
+| codes that differ | 10 of 32 | |
+
+Run: `make sine-transistor` at commit ad6153c (benches/records.toml, bench sine_transistor, tt),
+about 35 minutes on one core. Every code that differs does so by one LSB. The model's noise
+draws (0.16 LSB rms at tt) would by themselves move about 4 of 32 codes. The rest would fit a
+timing difference of a few tenths of a nanosecond between TRST at the logic's level, which sets
+the lead, and the instant the reset switch opens, but that difference was not measured. The
+first run, before the top plate's lag was in the model, is in Design failures.
+
+## Linearity
+
+`make linearity` runs the model on a slow ramp from 32 LSB below to 32 LSB above full scale,
+256 conversions a code, one DC input a conversion, and takes the DNL and INL of codes 1 to 1022
+from the number of conversions each code gets (INL by the endpoints). It does so at each corner
+with every parameter measured, and in 30 fixed-seed mismatch samples at tt with what a sample
+moves (offset, noise, weights and Cs). The table gives each corner and the sample with the
+largest DNL.
+
+| run | DNL max (LSB) | INL max (LSB) | missing codes |
+|---|---|---|---|
+| ff_hot, nominal | 0.125 | 0.082 | 0 |
+| ss_cold, nominal | 0.078 | 0.071 | 0 |
+| ss_hot, nominal | 0.094 | 0.088 | 0 |
+| tt, nominal | 0.086 | 0.096 | 0 |
+| tt_sample_5 (largest DNL of the samples) | 0.473 | 0.384 | 0 |
+
+Run: `make linearity` at commit 3ec26e7 (benches/records.toml, bench linearity), about 25
+minutes on four cores of a loaded machine. The nominal rows read about 0.1 LSB where the DAC
+weights alone give under 0.05 LSB (dac_weights). The model's comparator noise, drawn afresh at
+every conversion of the ramp, moves the transitions and is the likely cause, but a run without
+it was not made. The
+mismatch sample with the largest DNL, sample 5, is also the one with the largest DNL from the
+DAC weights alone in the sign-off's dac_weights bench (0.49 LSB). A first run with a ramp of
+4 LSB past each end and 64 conversions a code read two missing codes in sample 10, whose
+comparator offset of -7.9 mV had pushed codes 1021 and 1022 off the end of the ramp.
