@@ -406,6 +406,13 @@ def report(name, value):
     print("%s = %.6g" % (name, value))
 
 
+def sine_figures(result):
+    sndr, sfdr, enob, _ = result
+    report("sndr_db", sndr)
+    report("sfdr_db", sfdr)
+    report("enob", enob)
+
+
 # modes
 
 def measure_all(env, parameters):
@@ -430,7 +437,7 @@ def run_corner(env, parameters):
     """Every block at this corner, the model's sine and its DC codes against the transistors'."""
     parameter_file = measure_all(env, parameters)
     image = build_model(env)
-    sndr, sfdr, enob, _ = model_sine(env, image, parameter_file, "sine")
+    sine = model_sine(env, image, parameter_file, "sine")
 
     inputs = read_inputs(parameters["vref_v"])
     dc_file = os.path.join(env["SIGNOFF_DIR"], "dc_inputs.txt")
@@ -447,9 +454,7 @@ def run_corner(env, parameters):
         print("input %.6f V: model %d, model without noise %d, transistors %d" % (v, m, q, t))
 
     pieces, total, predicted = budget(parameters)
-    report("sndr_db", sndr)
-    report("sfdr_db", sfdr)
-    report("enob", enob)
+    sine_figures(sine)
     report("code_error_lsb", max(abs(m - t) for m, t in zip(model_codes, transistor)))
     report("code_error_quiet_lsb", max(abs(q - t) for q, t in zip(quiet_codes, transistor)))
     for name, value in pieces.items():
@@ -469,10 +474,7 @@ def run_sample(env, parameters):
         raise BenchError("the sample mode runs in mismatch samples only")
     parameter_file = measure_all(env, parameters)
     image = build_model(env)
-    sndr, sfdr, enob, _ = model_sine(env, image, parameter_file, "sine")
-    report("sndr_db", sndr)
-    report("sfdr_db", sfdr)
-    report("enob", enob)
+    sine_figures(model_sine(env, image, parameter_file, "sine"))
     report("offset_mv", parameters["offset_v"] * 1e3)
     report("noise_mv", parameters["noise_v"] * 1e3)
 
@@ -484,10 +486,7 @@ def run_dac(env, parameters):
     parameters.update({"offset_v": 0.0, "noise_v": 0.0, "cs_f": 0.0, "bias_settle_ns": 0.0, "top_lag_ns": 0.0})
     parameter_file = write_parameters(env, parameters)
     image = build_model(env)
-    sndr, sfdr, enob, _ = model_sine(env, image, parameter_file, "sine")
-    report("sndr_db", sndr)
-    report("sfdr_db", sfdr)
-    report("enob", enob)
+    sine_figures(model_sine(env, image, parameter_file, "sine"))
 
 
 def run_linearity(env, parameters):
