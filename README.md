@@ -81,7 +81,14 @@ signoff/pending empty and four planted faults caught: a sampling switch at minim
 dropped via in the comparator, one MSB unit left out of the DAC, and DOUT loaded from the trial.
 The datasheet (Datasheet) is generated from this run's values.
 
-<!-- ci time -->
+CI (`make test` on a clean clone, 8 cores) took 49 minutes at commit 773b257, over its
+30-minute aim, and gave the same results table as at 3ec26e7. The main sign-off run took 38
+minutes and about 305 core-minutes of simulation, most of them the whole converter on
+transistors (convert 73, the model bench's conversions and block runs 58, wakeup 42, power 10),
+then the comparator's offset over 120 mismatch runs (33), the model's 30 mismatch samples (31),
+the DAC weights (22) and the sampling bench (19). The planted faults take 10 minutes after it
+(21 core-minutes), almost all of it the sampling-switch fault rerunning its bench at four
+corners.
 
 ## Using it
 
