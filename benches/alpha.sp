@@ -73,7 +73,7 @@ RD0 d0_src d0 100
 
 XDUT top vin vcmt_dac smp trst d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref_dac vddd 0 cdac
 
-.save i(vvin) v(top) v(vin) v(vcmt) v(xdut.br) v(xdut.b9) v(d9) i(vamc) i(vamr) i(vddd) v(xdut.en) v(xdut.enb) v(xdut.xr9.ng)
+.save i(vvin) v(top) v(vin) v(vcmt) v(xdut.br) v(xdut.b9) v(d9) i(vamc) i(vamr) i(vddd) v(xdut.en) v(xdut.enb) v(xdut.xdrv.xr9.ng)
 
 .control
 tran 20p 1576.88n

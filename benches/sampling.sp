@@ -73,8 +73,8 @@ XDN topn inn vcmt smp trst dn9 dn dn dn dn dn dn dn dn dn vref vddd 0 cdac
 * model gives vgs and vth of a PMOS as magnitudes
 op
 let vcmt_v = v(vcmt)
-let rst_ov_n_mv = (@n.xdp.xrst.xmn.nsg13_lv_nmos[vgs] - @n.xdp.xrst.xmn.nsg13_lv_nmos[vth])*1000
-let rst_ov_p_mv = (@n.xdp.xrst.xmp.nsg13_lv_pmos[vgs] - @n.xdp.xrst.xmp.nsg13_lv_pmos[vth])*1000
+let rst_ov_n_mv = (@n.xdp.xdrv.xrst.xmn.nsg13_lv_nmos[vgs] - @n.xdp.xdrv.xrst.xmn.nsg13_lv_nmos[vth])*1000
+let rst_ov_p_mv = (@n.xdp.xdrv.xrst.xmp.nsg13_lv_pmos[vgs] - @n.xdp.xdrv.xrst.xmp.nsg13_lv_pmos[vth])*1000
 set vcmt_s = "$&vcmt_v"
 set ovn_s = "$&rst_ov_n_mv"
 set ovp_s = "$&rst_ov_p_mv"

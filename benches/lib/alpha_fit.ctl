@@ -70,8 +70,8 @@ meas tran t_b63 when v(xdut.b9)=0.632 rise=1 from=673.05n
 * break at the next SMP rise: tg NMOS gate below 0.25 V, tg PMOS gate above 0.8 V, pull-down gate NG
 meas tran t_en_off when v(xdut.en)=0.25 fall=1 from=634.59n
 meas tran t_enb_off when v(xdut.enb)=0.8 rise=1 from=634.59n
-meas tran t_ng_on when v(xdut.xr9.ng)=0.25 rise=1 from=634.59n
-meas tran t_ng_off when v(xdut.xr9.ng)=0.25 fall=1 from=884.58n
+meas tran t_ng_on when v(xdut.xdrv.xr9.ng)=0.25 rise=1 from=634.59n
+meas tran t_ng_off when v(xdut.xdrv.xr9.ng)=0.25 fall=1 from=884.58n
 meas tran t_en_on when v(xdut.en)=0.25 rise=1 from=884.58n
 meas tran t_enb_on when v(xdut.enb)=0.8 fall=1 from=884.58n
 

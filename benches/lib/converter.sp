@@ -2,6 +2,7 @@
 * control running in Icarus through d_cosim. Benches add supplies, sources and loads.
 * Ports: CLK PD INP INN VREF IREF VDDA_BIAS VDDA_CMP VDDA_DAC VDDA_LS VDD VSS DOUT9..DOUT0 DRDY
 .include spice/bansar_analog.sp
+.include spice/cdac.sp
 .include benches/lib/sar_ctrl_cosim.sp
 
 .subckt converter CLK PD INP INN VREF IREF VDDA_BIAS VDDA_CMP VDDA_DAC VDDA_LS VDD VSS

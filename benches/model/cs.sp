@@ -3,6 +3,7 @@ cs: sampled capacitance of one DAC side, from the charge its top plate takes fro
 * bits low. The input ramps 0.2 -> 0.8 V; the charge through the ammeter is Cs times 0.6 V,
 * because only the sampled plates couple the input to the top plate.
 
+.include spice/cdac.sp
 .options method=gear reltol=1e-4
 
 VDDA vdda 0 {vdd}

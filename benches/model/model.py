@@ -9,7 +9,7 @@ import sys
 
 ROOT = os.getcwd()
 BOLTZMANN = 1.380649e-23
-LEAF_INCLUDE = re.compile(r"^\.include\s+spice/(comparator|cdac|tg|bias|srlatch|lvlshift)\.sp\s*$", re.I)
+LEAF_INCLUDE = re.compile(r"^\.include\s+spice/(comparator|cdac_array|cdac_drive|tg|bias|srlatch|lvlshift)\.sp\s*$", re.I)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 # coherent sine: 1024 conversions, 497 periods (0.9707 MHz at 2 MS/s), -1 dBFS

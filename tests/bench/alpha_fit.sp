@@ -18,6 +18,9 @@ EBR br 0 br_in 0 1
 EB9 b9 0 b9_in 0 1
 EEN en 0 en_in 0 1
 EENB enb 0 enb_in 0 1
+XDRV ng_in drive_stub
+.ends
+.subckt drive_stub ng_in
 XR9 ng_in driver_stub
 .ends
 

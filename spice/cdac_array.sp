@@ -1,0 +1,77 @@
+* cdac_array: the capacitor array of one cdac side, with the bridge capacitor
+
+.subckt cdac_array TOP BR B9 B8 B7 B6 B5 BX B4 B3 B2 B1 B0 VSS
+
+* MSB segment, 16 8 4 2 1 Cu and the extra unit on TOP, each unit 4 x 4 um (16 um2) and written
+* out for its own mismatch draw
+XC9_1 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_2 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_3 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_4 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_5 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_6 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_7 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_8 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_9 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_10 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_11 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_12 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_13 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_14 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_15 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC9_16 TOP B9 cap_cmim w=4u l=4u mm_ok=1
+XC8_1 TOP B8 cap_cmim w=4u l=4u mm_ok=1
+XC8_2 TOP B8 cap_cmim w=4u l=4u mm_ok=1
+XC8_3 TOP B8 cap_cmim w=4u l=4u mm_ok=1
+XC8_4 TOP B8 cap_cmim w=4u l=4u mm_ok=1
+XC8_5 TOP B8 cap_cmim w=4u l=4u mm_ok=1
+XC8_6 TOP B8 cap_cmim w=4u l=4u mm_ok=1
+XC8_7 TOP B8 cap_cmim w=4u l=4u mm_ok=1
+XC8_8 TOP B8 cap_cmim w=4u l=4u mm_ok=1
+XC7_1 TOP B7 cap_cmim w=4u l=4u mm_ok=1
+XC7_2 TOP B7 cap_cmim w=4u l=4u mm_ok=1
+XC7_3 TOP B7 cap_cmim w=4u l=4u mm_ok=1
+XC7_4 TOP B7 cap_cmim w=4u l=4u mm_ok=1
+XC6_1 TOP B6 cap_cmim w=4u l=4u mm_ok=1
+XC6_2 TOP B6 cap_cmim w=4u l=4u mm_ok=1
+XC5_1 TOP B5 cap_cmim w=4u l=4u mm_ok=1
+XCX TOP BX cap_cmim w=4u l=4u mm_ok=1
+
+* LSB segment, 16 8 4 2 1 Cu and the termination, top plates on BR
+XC4_1 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_2 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_3 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_4 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_5 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_6 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_7 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_8 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_9 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_10 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_11 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_12 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_13 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_14 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_15 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC4_16 BR B4 cap_cmim w=4u l=4u mm_ok=1
+XC3_1 BR B3 cap_cmim w=4u l=4u mm_ok=1
+XC3_2 BR B3 cap_cmim w=4u l=4u mm_ok=1
+XC3_3 BR B3 cap_cmim w=4u l=4u mm_ok=1
+XC3_4 BR B3 cap_cmim w=4u l=4u mm_ok=1
+XC3_5 BR B3 cap_cmim w=4u l=4u mm_ok=1
+XC3_6 BR B3 cap_cmim w=4u l=4u mm_ok=1
+XC3_7 BR B3 cap_cmim w=4u l=4u mm_ok=1
+XC3_8 BR B3 cap_cmim w=4u l=4u mm_ok=1
+XC2_1 BR B2 cap_cmim w=4u l=4u mm_ok=1
+XC2_2 BR B2 cap_cmim w=4u l=4u mm_ok=1
+XC2_3 BR B2 cap_cmim w=4u l=4u mm_ok=1
+XC2_4 BR B2 cap_cmim w=4u l=4u mm_ok=1
+XC1_1 BR B1 cap_cmim w=4u l=4u mm_ok=1
+XC1_2 BR B1 cap_cmim w=4u l=4u mm_ok=1
+XC0_1 BR B0 cap_cmim w=4u l=4u mm_ok=1
+XCT BR VSS cap_cmim w=4u l=4u mm_ok=1
+
+* Bridge. The LSB unit weighs Cb / (CL + Cb) of an MSB unit, CL being all that loads BR to
+* ground (32 Cu and its wire), so 1/32 needs Cb = (32 Cu + CWBR) / 31 = 25.6 fF at typical.
+XCB TOP BR cap_cmim w=4.08u l=4.08u mm_ok=1     $ 16.6 um2; bottom plate on BR, whose wire estimate holds it
+.ends cdac_array
