@@ -1,4 +1,4 @@
-# comparator layout picture
+# layout pictures: the comparator core and the DAC's capacitor array
 import os
 import sys
 
@@ -20,9 +20,15 @@ SHOWN = {
     (10, 25): "Metal2 text",
     (30, 25): "Metal3 text",
     (50, 25): "Metal4 text",
+    (66, 0): "Via4",
+    (67, 0): "Metal5",
+    (36, 0): "MIM",
+    (125, 0): "TopVia1",
+    (126, 0): "TopMetal1",
+    (126, 25): "TopMetal1 text",
 }
 # fill pattern: 0 solid, 1 outline, others the kit's hatches
-FILL = {(31, 0): 1, (14, 0): 1, (1, 0): 0, (5, 0): 0, (6, 0): 0}
+FILL = {(31, 0): 1, (14, 0): 1, (1, 0): 0, (5, 0): 0, (6, 0): 0, (126, 0): 1, (66, 0): 0, (125, 0): 0}
 
 
 def arguments():
@@ -61,8 +67,14 @@ def main():
     top = layout.top_cell().dbbox()
     margin = 1.5
     view.zoom_box(top.enlarged(margin, margin))
-    height = 1400
-    width = int(height * (top.width() + 2 * margin) / (top.height() + 2 * margin))
+    # the longer side sets the size: 1400 px up a tall cell, 1800 px across a wide one
+    aspect = (top.width() + 2 * margin) / (top.height() + 2 * margin)
+    if aspect <= 1:
+        height = 1400
+        width = int(height * aspect)
+    else:
+        width = 1800
+        height = int(width / aspect)
     view.save_image(png, width, height)
     if not os.path.exists(png) or os.path.getsize(png) == 0:
         sys.exit(f"ERROR: no picture written to {png}")

@@ -1,4 +1,4 @@
-# kit rules LU.b and wide-line spacing, measured on the drawn comparator
+# kit rules LU.b and wide-line spacing, measured on the drawn comparator and capacitor array
 BUILD ?= build
 PYTHON_EXE ?= python3
 
@@ -6,6 +6,7 @@ PYTHON_EXE ?= python3
 
 kit-rules:
 	$(PYTHON_EXE) scripts/kit_rules.py $(BUILD)/layout/comparator.gds
+	$(PYTHON_EXE) scripts/kit_rules.py $(BUILD)/layout/cdac_array.gds
 
 kit-rules-test:
 	$(PYTHON_EXE) tests/kit_rules/make_cases.py tests/cases

@@ -72,6 +72,59 @@ XC0_1 BR B0 cap_cmim w=4u l=4u mm_ok=1
 XCT BR VSS cap_cmim w=4u l=4u mm_ok=1
 
 * Bridge. The LSB unit weighs Cb / (CL + Cb) of an MSB unit, CL being all that loads BR to
-* ground (32 Cu and its wire), so 1/32 needs Cb = (32 Cu + CWBR) / 31 = 25.6 fF at typical.
-XCB TOP BR cap_cmim w=4.08u l=4.08u mm_ok=1     $ 16.6 um2; bottom plate on BR, whose wire estimate holds it
+* ground (32 Cu and its wire), and the TOP-to-BR coupling of the drawing adds to Cb. Drawn 4 um
+* across; its height is set so that the LSB unit weighs 1/32 of an MSB unit on the extracted array
+* (benches/cdac_array_dnl.sp, tt).
+XCB TOP BR cap_cmim w=4u l=4.15u mm_ok=1
+
+* Dummies, both plates on VSS, drawn so that every unit sees the same neighbours (a MIM edge
+* 1.45 um across and 1.9 um up) and so that no TOP metal faces BR metal between the segments.
+* Listed so that the drawing and this netlist hold the same devices.
+* the middle column between the segments, full units below Cb
+XDS_0 VSS VSS cap_cmim w=4u l=4u
+XDS_1 VSS VSS cap_cmim w=4u l=4u
+XDS_2 VSS VSS cap_cmim w=4u l=4u
+* the ring's bottom band, 2 um deep (the edge a unit sees is the same; the depth only costs area)
+XDB_0 VSS VSS cap_cmim w=4u l=2u
+XDB_1 VSS VSS cap_cmim w=4u l=2u
+XDB_2 VSS VSS cap_cmim w=4u l=2u
+XDB_3 VSS VSS cap_cmim w=4u l=2u
+XDB_4 VSS VSS cap_cmim w=4u l=2u
+XDB_5 VSS VSS cap_cmim w=4u l=2u
+XDB_6 VSS VSS cap_cmim w=4u l=2u
+XDB_7 VSS VSS cap_cmim w=4u l=2u
+XDB_8 VSS VSS cap_cmim w=4u l=2u
+XDB_9 VSS VSS cap_cmim w=4u l=2u
+XDB_10 VSS VSS cap_cmim w=4u l=2u
+XDB_11 VSS VSS cap_cmim w=4u l=2u
+XDB_12 VSS VSS cap_cmim w=4u l=2u
+XDB_13 VSS VSS cap_cmim w=4u l=2u
+XDB_14 VSS VSS cap_cmim w=4u l=2u
+XDB_15 VSS VSS cap_cmim w=4u l=2u
+XDB_16 VSS VSS cap_cmim w=4u l=2u
+* the ring's top band, open above the MSB segment's last column, Cb and the LSB segment's first
+* column, where TOP and BR come up
+XDT_0 VSS VSS cap_cmim w=4u l=2u
+XDT_1 VSS VSS cap_cmim w=4u l=2u
+XDT_2 VSS VSS cap_cmim w=4u l=2u
+XDT_3 VSS VSS cap_cmim w=4u l=2u
+XDT_4 VSS VSS cap_cmim w=4u l=2u
+XDT_5 VSS VSS cap_cmim w=4u l=2u
+XDT_6 VSS VSS cap_cmim w=4u l=2u
+XDT_10 VSS VSS cap_cmim w=4u l=2u
+XDT_11 VSS VSS cap_cmim w=4u l=2u
+XDT_12 VSS VSS cap_cmim w=4u l=2u
+XDT_13 VSS VSS cap_cmim w=4u l=2u
+XDT_14 VSS VSS cap_cmim w=4u l=2u
+XDT_15 VSS VSS cap_cmim w=4u l=2u
+XDT_16 VSS VSS cap_cmim w=4u l=2u
+* the ring's sides
+XDL_0 VSS VSS cap_cmim w=2u l=4u
+XDL_1 VSS VSS cap_cmim w=2u l=4u
+XDL_2 VSS VSS cap_cmim w=2u l=4u
+XDL_3 VSS VSS cap_cmim w=2u l=4u
+XDR_0 VSS VSS cap_cmim w=2u l=4u
+XDR_1 VSS VSS cap_cmim w=2u l=4u
+XDR_2 VSS VSS cap_cmim w=2u l=4u
+XDR_3 VSS VSS cap_cmim w=2u l=4u
 .ends cdac_array
