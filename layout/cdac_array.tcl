@@ -100,7 +100,6 @@ foreach segment {msb lsb} first {0 9} {
         set x [cx $j]
         array unset slot
         set used 0
-        set count 0
         # from the top row down, so a wire starts at its highest unit
         for {set i $top_row} {$i >= 0} {incr i -1} {
             set net [dict get $bits [lindex [lindex $pattern [expr {$top_row-$i}]] $k]]
