@@ -12,12 +12,13 @@ sim: cosim
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^input' $(BUILD)/signoff/bansar.sim.convert/spec/convert/tt/run.log
 
-# what CI runs: every build and the project's own tests, then both sign-offs
+# what CI runs: every build and the project's own tests, then the three sign-offs
 test: cosim rtl-test bench-test kit-rules-test layout kit-rules
 	@mkdir -p $(BUILD)
 	@echo "== signoff/pending: open items"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run signoff/comparator.toml 2>&1 | tee $(BUILD)/signoff-comparator.log; test $${PIPESTATUS[0]} -eq 0
+	signoff run signoff/cdac_array.toml 2>&1 | tee $(BUILD)/signoff-cdac_array.log; test $${PIPESTATUS[0]} -eq 0
 
 # README's results table from the last whole sign-off run
 results:
