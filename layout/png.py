@@ -20,15 +20,20 @@ SHOWN = {
     (10, 25): "Metal2 text",
     (30, 25): "Metal3 text",
     (50, 25): "Metal4 text",
+    (49, 0): "Via3",
     (66, 0): "Via4",
     (67, 0): "Metal5",
     (36, 0): "MIM",
+    (129, 0): "Vmim",
     (125, 0): "TopVia1",
     (126, 0): "TopMetal1",
     (126, 25): "TopMetal1 text",
 }
 # fill pattern: 0 solid, 1 outline, others the kit's hatches
-FILL = {(31, 0): 1, (14, 0): 1, (1, 0): 0, (5, 0): 0, (6, 0): 0, (126, 0): 1, (66, 0): 0, (125, 0): 0}
+FILL = {(31, 0): 1, (14, 0): 1, (1, 0): 0, (5, 0): 0, (6, 0): 0,
+        (67, 0): 1, (36, 0): 1, (129, 0): 1, (126, 0): 5, (49, 0): 0, (66, 0): 0, (125, 0): 0}
+# colours where the kit's are too pale on white: the array's plates and top metal
+COLOUR = {(67, 0): 0x9a9a9a, (36, 0): 0x268c6b, (129, 0): 0x268c6b, (126, 0): 0xc07800, (126, 25): 0x804000}
 
 
 def arguments():
@@ -55,8 +60,12 @@ def main():
         key = (node.source_layer, node.source_datatype)
         if key not in SHOWN:
             node.visible = False
-        elif key in FILL:
-            node.dither_pattern = FILL[key]
+        else:
+            if key in FILL:
+                node.dither_pattern = FILL[key]
+            if key in COLOUR:
+                node.fill_color = COLOUR[key]
+                node.frame_color = COLOUR[key]
         view.set_layer_properties(it, node)
         it.next()
     view.set_config("background-color", "#ffffff")
