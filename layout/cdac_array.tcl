@@ -175,7 +175,9 @@ foreach first {0 9} {
 # ---------------------------------------------------------------- bridge capacitor
 # Cb at the top of the middle column: its top plate (TOP) joins the MSB segment's top row, its
 # bottom plate (BR) reaches up into the ring band, where a TopVia1 takes it to a BR pad that
-# joins the LSB segment's first column. l set from the extracted LSB weight (cdac_array.sp).
+# joins the LSB segment's first column. l is trimmed on the extracted array so that an LSB unit
+# weighs 1/32 of an MSB unit: cdac_array_dnl's ratio_err_pct was -1.10 % at 4.10 um, +1.15 % at
+# 4.20 um and +0.024 % at 4.15 um (tt; the bridge is allowed 0.25 %). The schematic's XCB matches.
 set cb_l 4.15
 set cb_y [ry $top_row]
 capacitor CB 4 $cb_l [cx 8] $cb_y
