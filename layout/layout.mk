@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BUILD := $(BUILD)/layout
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png array-units
 
 layout: $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_BUILD)/cdac_array.gds
 
@@ -27,3 +27,11 @@ ifdef PYTHON_EXE
 else
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 endif
+
+# one cap_cmim device a unit in the extracted array, on the same net pairs as its schematic
+# (the matching merges parallel devices, so it cannot tell); signoff extract writes the netlist
+# to build/extracted, and the count fails on a netlist it cannot read
+array-units: $(LAYOUT_BUILD)/cdac_array.gds
+	rm -f build/extracted/cdac_array.spice
+	signoff extract signoff/cdac_array.toml cdac_array
+	python3 scripts/cap_units.py spice/cdac_array.sp build/extracted/cdac_array.spice
