@@ -190,7 +190,68 @@ sigma of 0.40 LSB against 0.32 LSB by hand, one MSB unit's weight a sigma of 0.2
 segment-boundary error a sigma of 0.088 LSB against the 0.25 LSB target. The sign-off now
 prints the last two over its own samples (rows seg_err_sigma and unit_weight_sigma).
 
+## The drawn array
+
+![capacitor array of one side: MSB segment left, LSB segment right, Cb at the top of the middle column](cdac_array_layout.png)
+
+The 66 units, Cb and the dummies of one side are one cell, `cdac_array`, drawn by a short Magic
+script (layout/cdac_array.tcl) with one call of the kit's cap_cmim generator a unit, never an nx
+or ny array, so that the extracted netlist keeps one device, and one mismatch draw, a unit. The
+picture is `make layout-png`'s. The cell is 100.78 x 31.72 um, 3,196.7 um2 (the lvs check's
+cdac_array.area_um2, against 3,500 um2 a side in the architecture, Phase 2, part A).
+
+Floorplan, 17 columns by 4 rows at a pitch of 5.45 x 5.9 um (a 4 x 4 um MIM in 5.2 um of
+Metal5, the Metal5 wide-line space across, a Via4 tab and its MIM clearance up):
+- Columns 0 to 7 hold the MSB segment, 8 the dummy column and Cb, 9 to 16 the LSB segment. Each
+  segment is in common centroid about its own centre (row 1.5, column 3.5): every bit in point-
+  symmetric pairs, and the two single units of a segment (B5 and BX; B0 and the termination)
+  share one pair. Units on a segment's edge face a dummy instead of another unit's top plate and
+  weigh about 0.1 LSB less, so the 22 edge sides are shared out by bit (16 units: 12, 8: 6, 4: 2,
+  2: 2), which keeps each bit's carry over the bits below within about 0.15 LSB.
+- A ring of dummy units (both plates on VSS, MIM 2 um deep) surrounds the array, so that every
+  unit sees the same MIM edge 1.45 um across and 1.9 um up. It is open only above columns 7 to 9,
+  where TOP, Cb's bottom plate and BR come up.
+- The segments are separated by column 8: three full dummy units on VSS, their TopMetal1 on VSS,
+  with Cb above them. Without it, the TopMetal1 of TOP and BR would face each other along the
+  segments' edge (about 24 um), adding 2 to 3 fF in parallel with Cb, 8 to 12 % of it, and a
+  DNL of -2.5 to -3.7 LSB at every multiple of 32 with Cb set from BR's load to ground (design
+  review, third round, Q5). With the column, the extracted TOP-to-BR coupling beside Cb's own
+  plates is 0.97 fF, and it is trimmed out with Cb.
+- TOP and BR are on TopMetal1 over their own segment's units only (the kit's MIM.e): necks 1.64 um
+  wide join each unit's top plate to its four neighbours, and edge units get a stub to the
+  pitch's middle so that they carry the metal of an inner unit. Necks cross the gaps between
+  units only at a column's or row's centre, where no bottom-plate wire runs, so no TOP or BR
+  metal lies over another net's wire outside a unit. TOP leaves at the top edge up the MSB
+  segment's last column; BR at the top edge beside Cb.
+- Each bottom plate (Metal5) has a Via4 tab below it onto a Metal4 wire down the right-hand side
+  of its column, in one of four slots 0.42 um apart; the wires end on Metal3 buses, one a bit,
+  under the bottom dummy band, and the eleven bottom-plate ports sit on those buses at the bottom
+  edge, where cdac_drive will sit.
+
+Cb is trimmed on the extracted array. The bench `cdac_array_dnl` (benches/cdac_array_dnl.sp)
+drives each bottom plate through its plate driver's resistance, loads TOP with the comparator's
+49 fF input and the off reset switch, and steps each bit alone; it prints the LSB segment's mean
+unit against the MSB segment's, less 1/32, as ratio_err_pct, and the array's sign-off holds it
+within 0.25 % (row bridge_ratio). Cb 4 um across and 4.10 um up gave -1.10 %, 4.20 um +1.15 %,
+and 4.15 um +0.024 % at tt, +0.064 % at ss_cold, +0.072 % at ss_hot and -0.008 % at ff_hot
+(`signoff run signoff/cdac_array.toml -j 2` at commit 933b2b8, SIGNOFF PASS). One 5 nm step of
+Cb moves it about 0.11 %. Cb's MIM is 16.6 um2, about the 16.65 um2 of the schematic's first
+estimate: BR's extracted load is six times the estimated 6 fF, but most of it couples to the LSB
+segment's own bottom plates, which move with their bits.
+
+The same run at tt, on the extracted array:
+
+| figure | value |
+|---|---|
+| unit Cu (kit model, 4 x 4 um) | 24.64 fF |
+| TOP to BR (Cb and the coupling beside it) | 26.52 fF |
+| TOP to ground besides its 32 units and the comparator's 49 fF (wires, fringe to the bottom plates, reset switch) | 39.8 fF |
+| BR to ground besides its 32 units (wires, fringe, bridge reset) | 35.9 fF |
+| largest DNL from the bit weights | 0.270 LSB (0.286 at ff_hot) |
+| segment boundary error | 0.033 LSB |
+| share of TOP's capacitance that the plates switch | 0.925 |
+
 ## Not yet run
 
-The block is not drawn, so every wire load above is an estimate, and Cb must be set again
-against the extracted load on BR.
+The array is drawn and extracted; the plate drivers, the resets and the sampling switches are
+still schematics.
