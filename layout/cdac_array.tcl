@@ -74,8 +74,10 @@ set top_y [expr {$top_c+1.6}]
 # symmetric pairs but the two single units, E and X, which share a pair. A = 16 units, B = 8,
 # C = 4, D = 2, E and X one each; rows from the top (row 3) down. A unit on the segment's edge
 # faces a dummy (VSS) on that side instead of another unit's TOP plate and weighs about 0.1 LSB
-# less (0.07 fF less coupling to TOP); the 22 sides that face a dummy are shared so that each
-# bit's carry over the bits below it stays within about 0.15 LSB (A 12 sides, B 6, C 2, D 2).
+# less (0.07 fF less coupling to TOP); the 22 sides that face a dummy are shared out by bit
+# (A 12 sides, B 6, C 2, D 2) so that each bit's carry over the bits below stays small. On the
+# extracted array the MSB's, the largest, leaves the mid-scale code 0.21 LSB narrow at tt
+# (dac_weights; 0.27 LSB in cdac_array_dnl, whose drivers are resistors).
 set pattern {
     {A A D A B A B B}
     {C X A B C A A A}

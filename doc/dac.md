@@ -207,7 +207,9 @@ Metal5, the Metal5 wide-line space across, a Via4 tab and its MIM clearance up):
   symmetric pairs, and the two single units of a segment (B5 and BX; B0 and the termination)
   share one pair. Units on a segment's edge face a dummy instead of another unit's top plate and
   weigh about 0.1 LSB less, so the 22 edge sides are shared out by bit (16 units: 12, 8: 6, 4: 2,
-  2: 2), which keeps each bit's carry over the bits below within about 0.15 LSB.
+  2: 2). The MSB's carry over the bits below is the largest left: the mid-scale code is 0.21
+  LSB narrow at tt on the extracted arrays (`dac_weights`; 0.20 to 0.22 LSB over the corners),
+  against 0.044 LSB at most on the schematic with estimated wires.
 - A ring of dummy units (both plates on VSS, MIM 2 um deep) surrounds the array, so that every
   unit sees the same MIM edge 1.45 um across and 1.9 um up. It is open only above columns 7 to 9,
   where TOP, Cb's bottom plate and BR come up.
