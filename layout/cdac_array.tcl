@@ -72,17 +72,17 @@ set top_y [expr {$top_c+1.6}]
 
 # Common centroid about each segment's centre (row 1.5, column 3.5): every bit in point
 # symmetric pairs but the two single units, E and X, which share a pair. A = 16 units, B = 8,
-# C = 4, D = 2, E and X one each; rows from the top (row 3) down. A unit on the segment's edge
-# faces a dummy (VSS) on that side instead of another unit's TOP plate and weighs about 0.1 LSB
-# less (0.07 fF less coupling to TOP); the 22 sides that face a dummy are shared out by bit
-# (A 12 sides, B 6, C 2, D 2) so that each bit's carry over the bits below stays small. On the
-# extracted array the MSB's, the largest, leaves the mid-scale code 0.21 LSB narrow at tt
-# (dac_weights; 0.27 LSB in cdac_array_dnl, whose drivers are resistors).
+# C = 4, D = 2, E and X one each; rows from the top (row 3) down. Besides its MIM a bottom plate
+# couples about 0.69 fF to TOP (extracted): 0.033 fF less for each side that faces a dummy, and
+# its bit's wire adds about 0.035 fF for each column it runs down, however many units it serves
+# there, so the MSB (16 units on 8 wires) gets the least a unit. The 22 sides that face a dummy
+# go mostly to the bits of few units (A 10, B 6, C 2, D 2, E 1, X 1), so that each bit's carry
+# over the bits below stays small; with A on 12 sides the mid-scale code was 0.22 LSB narrow.
 set pattern {
-    {A A D A B A B B}
-    {C X A B C A A A}
-    {A A A C B A E C}
-    {B B A B A D A A}
+    {A D B A C X B A}
+    {B B A A C A A A}
+    {A A A C A A B B}
+    {A B E C A B D A}
 }
 set msb_bits {A B9 B B8 C B7 D B6 E B5 X BX}
 set lsb_bits {A B4 B B3 C B2 D B1 E B0 X VSS}
