@@ -85,6 +85,19 @@ Each entry says what failed, why, and what fixed it.
 - **Dummies that shared the pair's drain diffusion were not dropped by LVS** and became
   separate VSS devices. Each dummy is now a device of its own with gate, source and drain on VSS.
 
+## Capacitor array layout
+
+- **The first drawn array left the mid-scale code 0.21 LSB narrow** (`dac_weights` at tt on the
+  extracted arrays, against 0.044 LSB on the schematic with estimated wires; 0.27 LSB in
+  `cdac_array_dnl`). A bottom plate couples about 0.69 fF to TOP besides its MIM, which adds to
+  its bit's weight, and not the same a unit: each side that faces a dummy takes 0.033 fF off,
+  and each bit's wire adds about 0.035 fF a column whatever the units it serves there. B9, with
+  16 units on 8 wires and 12 of the 22 dummy-facing sides, coupled 0.685 fF a unit against
+  0.693 fF for B8 to B5; B4's unit beside Cb coupling 0.036 fF to TOP took another 0.045 LSB.
+  Fix: the common-centroid pattern gives B9 10 dummy-facing sides and the single units one each
+  (mid-scale 0.0002 LSB, largest DNL 0.080 LSB at tt in `dac_weights`). The rest, at the D4
+  carries, is B4's unit beside Cb (DAC and sampling switches, section The drawn array).
+
 ## DAC weights
 
 - **Bit weights read from single-bit steps were up to 5 % off** (dac_weights, first cut, tt:
