@@ -84,6 +84,15 @@ set pattern {
     {A A A C A A B B}
     {A B E C A B D A}
 }
+# The LSB segment's unit beside Cb (row 3, column 0) couples about 1 fF more to BR, through
+# Cb's bottom plate, and 0.04 fF to TOP, through its top plate: the termination takes it, where
+# it only loads BR, and the A unit goes to the termination's place (B4 was 0.08 LSB heavy).
+set lsb_pattern {
+    {X D B A C A B A}
+    {B B A A C A A A}
+    {A A A C A A B B}
+    {A B A C A B D E}
+}
 set msb_bits {A B9 B B8 C B7 D B6 E B5 X BX}
 set lsb_bits {A B4 B B3 C B2 D B1 E B0 X VSS}
 # Metal3 bus tracks under the bottom ring band, one a bit, joined by Via3 to the bit's wires
@@ -96,7 +105,7 @@ set slots {2.26 1.84 1.42 1.0}
 # ---------------------------------------------------------------- units and their wires
 array set span {}
 foreach segment {msb lsb} first {0 9} {
-    if {$segment eq "msb"} {set bits $msb_bits} else {set bits $lsb_bits}
+    if {$segment eq "msb"} {set bits $msb_bits; set pat $pattern} else {set bits $lsb_bits; set pat $lsb_pattern}
     for {set k 0} {$k < 8} {incr k} {
         set j [expr {$first+$k}]
         set x [cx $j]
@@ -104,7 +113,7 @@ foreach segment {msb lsb} first {0 9} {
         set used 0
         # from the top row down, so a wire starts at its highest unit
         for {set i $top_row} {$i >= 0} {incr i -1} {
-            set net [dict get $bits [lindex [lindex $pattern [expr {$top_row-$i}]] $k]]
+            set net [dict get $bits [lindex [lindex $pat [expr {$top_row-$i}]] $k]]
             set y [ry $i]
             incr n($net)
             capacitor C${net}_$n($net) 4 4 $x $y
@@ -179,8 +188,10 @@ foreach first {0 9} {
 # bottom plate (BR) reaches up into the ring band, where a TopVia1 takes it to a BR pad that
 # joins the LSB segment's first column. l is trimmed on the extracted array so that an LSB unit
 # weighs 1/32 of an MSB unit: cdac_array_dnl's ratio_err_pct was -1.10 % at 4.10 um, +1.15 % at
-# 4.20 um and +0.024 % at 4.15 um (tt; the bridge is allowed 0.25 %). The schematic's XCB matches.
-set cb_l 4.15
+# 4.20 um and +0.024 % at 4.15 um; with the termination beside Cb instead of a B4 unit, about 1 fF
+# less of BR's load moves with the bits, and 4.16 um gives -0.020 % (tt; the bridge is allowed
+# 0.25 %). The schematic's XCB matches.
+set cb_l 4.16
 set cb_y [ry $top_row]
 capacitor CB 4 $cb_l [cx 8] $cb_y
 rect m6 [cx 7] [expr {$cb_y-0.82}] [cx 8] [expr {$cb_y+0.82}]

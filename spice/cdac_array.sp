@@ -73,12 +73,14 @@ XCT BR VSS cap_cmim w=4u l=4u mm_ok=1
 
 * Bridge. The LSB unit weighs Cb / (CL + Cb) of an MSB unit, CL being all that loads BR to
 * ground (32 Cu and 35.9 fF more: wire, fringe, the bridge reset), and the TOP-to-BR coupling adds to
-* Cb (26.5 fF in all, against 25.6 fF with the estimated wires). Drawn 4 um across; its height
+* Cb (26.6 fF in all, against 25.6 fF with the estimated wires). Drawn 4 um across; its height
 * is trimmed on the extracted array, whose bench cdac_array_dnl prints the LSB segment's mean
 * unit against the MSB segment's as ratio_err_pct (the array's sign-off, at d1b2c9f): l = 4.10 um
-* gave -1.10 %, 4.20 um +1.15 %, and 4.15 um +0.024 % at tt (+0.064 ss_cold, +0.072 ss_hot,
-* -0.008 ff_hot), inside the 0.25 % that the bridge is allowed; one 5 nm grid step moves it 0.11 %.
-XCB TOP BR cap_cmim w=4u l=4.15u mm_ok=1     $ 4.15 um: 1/32 within 0.03 % on the extracted array, tt
+* gave -1.10 %, 4.20 um +1.15 %, and 4.15 um +0.024 % at tt. With the termination unit beside
+* Cb in the drawing instead of a B4 unit (its 1 fF more to BR is then on a plate at VSS), 4.16 um
+* gives -0.020 % at tt (+0.044 ss_cold, +0.050 ss_hot, -0.081 ff_hot), inside the 0.25 % that the
+* bridge is allowed; one 5 nm grid step moves it about 0.11 %.
+XCB TOP BR cap_cmim w=4u l=4.16u mm_ok=1     $ 4.16 um: 1/32 within 0.03 % on the extracted array, tt
 
 * Dummies, both plates on VSS, drawn so that every unit sees the same neighbours (a MIM edge
 * 1.45 um across and 1.9 um up) and so that no TOP metal faces BR metal between the segments.
