@@ -22,7 +22,7 @@ estimated wire loads.
 | extra unit, top on TOP | 1 Cu | sampled, then VSS |
 | LSB segment, top on the bridge node BR | 16, 8, 4, 2, 1 Cu | D4..D0, at VSS while sampling |
 | termination, on BR | 1 Cu | always VSS |
-| bridge Cb, TOP to BR | cap_cmim 4 x 4.15 um, 25.55 fF typical, trimmed on the extracted array | |
+| bridge Cb, TOP to BR | cap_cmim 4 x 4.16 um, 25.6 fF typical, trimmed on the extracted array | |
 
 The sampled capacitance is Cs = 32 Cu, so the full scale stays 2.0 Vpp. Every unit is its own
 instance, so a mismatch run draws each one.
@@ -39,23 +39,24 @@ makes Cb larger by C_BR / 31. Only a capacitance in parallel with Cb, from BR to
 taken off it. The first estimate of C_BR, 6 fF, gave Cb = 25.6 fF. On the drawn array most of
 BR's load couples to the LSB segment's own bottom plates, which move with their bits and so
 count with their units, and Cb is trimmed on the extracted array itself (The drawn array):
-4 x 4.15 um, 25.55 fF at tt, about 1.04 Cu. The segment boundary error (seg_err_lsb: the D5 step
-against D4..D0 plus one D0 step) is -0.029 LSB at tt in `dac_weights` on the extracted arrays.
-It is largest at the capacitor corners, because the edge capacitance of the units does not
-scale with the area.
+4 x 4.16 um, 25.6 fF at tt, about 1.04 Cu. The segment boundary error (seg_err_lsb: the D5 step
+against D4..D0 plus one D0 step) is -0.014 LSB at tt in `dac_weights` on the extracted arrays.
+In `cdac_array_dnl` it is -0.013 LSB at tt, -0.031 and -0.032 LSB at ss_cold and ss_hot (wcs
+capacitors) and +0.004 LSB at ff_hot: Cb is trimmed at tt, and the edge capacitance of the units
+does not scale with the area.
 
 The drawing replaced the wire loads that spice/cdac.sp held while the array was a schematic
 (TOP 15 fF, BR 6 fF, 1.5 fF a unit on each bottom plate): every bench now simulates the
 extracted array, capacitances only (parasitics = "c"). Besides the MIM units, the extraction
-gives (`signoff run signoff/cdac_array.toml -j 2` at commit fa87d21, its pex netlist, the same
+gives (`signoff run signoff/cdac_array.toml -j 2` at commit 9c9a176, its pex netlist, the same
 at every corner):
 
 | node | extracted | where it goes |
 |---|---|---|
-| TOP | 33.9 fF | 10.9 fF to ground (VSS and substrate); 22.0 fF to the MSB segment's bottom plates, about 0.69 fF a unit (B9 11.00, B8 5.51, B7 2.78, B6 1.38, B5 0.67, BX 0.70); 0.97 fF to BR; 0.04 fF to B4 |
-| BR | 36.6 fF | 12.2 fF to ground (with the termination's plate); 22.3 fF to the LSB segment's bottom plates (B4 11.98, B3 5.51, B2 2.78, B1 1.38, B0 0.67); 1.03 fF to B9, whose unit in the MSB segment's top right corner is beside Cb's bottom plate; 0.97 fF to TOP |
+| TOP | 33.9 fF | 10.9 fF to ground (VSS and substrate); 22.0 fF to the MSB segment's bottom plates, about 0.69 fF a unit (B9 11.00, B8 5.51, B7 2.78, B6 1.38, B5 0.67, BX 0.70); 0.97 fF to BR |
+| BR | 36.6 fF | 13.2 fF to ground, with the termination's plate beside Cb; 21.3 fF to the LSB segment's bottom plates (B4 11.02, B3 5.50, B2 2.78, B1 1.38, B0 0.63); 1.03 fF to B9, whose unit in the MSB segment's top right corner is beside Cb's bottom plate; 0.97 fF to TOP |
 | TOP to BR beside Cb | 0.97 fF | in parallel with Cb, trimmed out with it |
-| bottom plates, in all | B9 87.3, B8 64.8, B7 23.2, B6 18.3, B5 5.2, BX 8.6; B4 82.8, B3 60.1, B2 22.9, B1 18.0, B0 5.1 fF | mostly to the next bits' plates and wires (B9 to B8 38.7 fF) and to ground (B9 14.6 fF); they load the plate drivers |
+| bottom plates, in all | B9 87.3, B8 64.8, B7 23.2, B6 18.3, B5 5.2, BX 8.6; B4 80.2, B3 65.8, B2 22.9, B1 17.9, B0 4.2 fF | mostly to the next bits' plates and wires (B9 to B8 38.7 fF) and to ground (B9 14.6 fF); they load the plate drivers |
 | NW (reset PMOS well) | 10 fF, still an estimate (spice/cdac_drive.sp) | about 60 um2 of well to substrate |
 
 A bottom plate's coupling to TOP (or, in the LSB segment, to BR) adds straight to its bit's
@@ -206,13 +207,12 @@ segment-boundary error a sigma of 0.088 LSB against the 0.25 LSB target. The sig
 prints the last two over its own samples (rows seg_err_sigma and unit_weight_sigma).
 
 On the extracted comparator and arrays at tt (`signoff sim signoff/bansar.toml dac_weights
---corner tt -j 2`, layout at commit fa87d21) the largest DNL is 0.080 LSB without mismatch, at
-the D4 carries, and the mid-scale DNL 0.0002 LSB. Over the 30 mismatch samples the largest DNL
-is 0.075 to 0.638 LSB (sample 13, at mid-scale), the mid-scale DNL has a sigma of 0.25 LSB, the
-segment-boundary error 0.070 LSB and one MSB unit's weight 0.174 %. With the first drawing the
-mid-scale code was 0.209 LSB narrow without mismatch and the worst sample 0.645 LSB (The drawn
-array, Systematic DNL). `alpha` at tt on the same arrays: alpha 0.906, Cs 810.5 fF, seg_err_lsb
--0.034.
+--corner tt -j 2`, layout at commit 9c9a176) the largest DNL is 0.053 LSB without mismatch and
+the mid-scale DNL 0.015 LSB. Over the 30 mismatch samples the largest DNL is 0.086 to 0.482 LSB
+(sample 20), the mid-scale DNL has a sigma of 0.24 LSB, the segment-boundary error 0.078 LSB and
+one MSB unit's weight 0.178 %. With the first drawing the mid-scale code was 0.209 LSB narrow
+without mismatch and the worst sample 0.645 LSB (The drawn array, Systematic DNL). `alpha` at tt
+on the same arrays: alpha 0.906, Cs 810.5 fF, seg_err_lsb -0.019.
 
 ## The drawn array
 
@@ -232,7 +232,8 @@ Metal5, the Metal5 wide-line space across, a Via4 tab and its MIM clearance up):
   share one pair. A bottom plate's coupling to TOP is not the same for every unit (Systematic
   DNL, below), so the 22 sides of a segment that face a dummy are shared by wire rather than by
   unit count: 10 to the 16-unit bit, 6 to the 8-unit bit, 2 each to the 4- and 2-unit bits and
-  one to each single unit.
+  one to each single unit. The LSB segment's unit beside Cb is its termination, and the B4 unit
+  that the pattern has there takes the termination's place.
 - A ring of dummy units (both plates on VSS, MIM 2 um deep) surrounds the array, so that every
   unit sees the same MIM edge 1.45 um across and 1.9 um up. It is open only above columns 7 to 9,
   where TOP, Cb's bottom plate and BR come up.
@@ -262,22 +263,23 @@ and 4.15 um +0.024 % at tt, +0.064 % at ss_cold, +0.072 % at ss_hot and -0.008 %
 (`signoff run signoff/cdac_array.toml -j 2` at commit 933b2b8, SIGNOFF PASS). One 5 nm step of
 Cb moves it about 0.11 %. Cb's MIM is 16.6 um2, about the 16.65 um2 of the schematic's first
 estimate: BR's extracted load is six times the estimated 6 fF, but most of it couples to the LSB
-segment's own bottom plates, which move with their bits. With the units placed as they are now
-(Systematic DNL, below) the ratio is +0.028 % at tt, +0.067 % at ss_cold, +0.074 % at ss_hot and
--0.003 % at ff_hot, so Cb stays at 4.15 um.
+segment's own bottom plates, which move with their bits. With the termination beside Cb instead
+of a B4 unit (Systematic DNL, below) about 1 fF of that coupling no longer moves with B4, and
+Cb went to 4.16 um: -0.020 % at tt, +0.044 % at ss_cold, +0.050 % at ss_hot and -0.081 % at
+ff_hot.
 
-The array's sign-off at tt (`signoff run signoff/cdac_array.toml -j 2` at commit fa87d21,
+The array's sign-off at tt (`signoff run signoff/cdac_array.toml -j 2` at commit 9c9a176,
 SIGNOFF PASS), on the extracted array:
 
 | figure | value |
 |---|---|
 | unit Cu (kit model, 4 x 4 um) | 24.64 fF |
-| TOP to BR (Cb and the coupling beside it) | 26.52 fF |
+| TOP to BR (Cb and the coupling beside it) | 26.59 fF |
 | TOP to ground besides its 32 units and the comparator's 49 fF (wires, fringe to the bottom plates, reset switch) | 39.8 fF |
 | BR to ground besides its 32 units (wires, fringe, bridge reset) | 35.9 fF |
-| largest DNL from the bit weights | 0.080 LSB (0.074 to 0.085 over the corners), at the D4 carries (codes 16 + 32 n) |
-| mid-scale DNL (B9 against B8..B0 and one LSB) | -0.061 LSB |
-| segment boundary error | -0.028 LSB |
+| largest DNL from the bit weights | 0.050 LSB (0.050 to 0.075 over the corners) |
+| mid-scale DNL (B9 against B8..B0 and one LSB) | -0.047 LSB |
+| segment boundary error | -0.013 LSB |
 | share of TOP's capacitance that the plates switch | 0.925 |
 
 ### Systematic DNL
@@ -285,12 +287,12 @@ SIGNOFF PASS), on the extracted array:
 Every unit is the same MIM device in the extracted netlist, so the bits' weights differ only by
 what their bottom plates couple to TOP (to BR in the LSB segment) besides the MIM. That coupling
 adds straight to the bit's weight. It is about 0.69 fF a unit, and it is not the same a unit:
-- The unit's own surroundings. Extracted with the bottom-plate wires left out, an inner unit
+- The unit's own surroundings. Extracted with the bottom-plate wires left out (a flat Magic
+  extraction of the script so edited, not kept), an inner unit
   couples 0.687 fF to TOP, a unit with one side facing a dummy 0.652 to 0.655 fF and a corner
   unit 0.620 fF: 0.033 fF less for each side where the neighbour's top plate is a dummy's, on
   VSS, instead of TOP.
-- The bit's wire. Each bit's Via4 tabs and Metal4 wire, in the gaps between the rows and below
-  the bottom row beside the TopMetal1 necks and stubs, add about 0.035 fF for each column the
+- The bit's wire. Each bit's Via4 tabs and Metal4 wire add about 0.035 fF for each column the
   wire runs down, and somewhat more for each further unit it serves there: 0.365 fF for the 8
   wires of B9's 16 units, 0.43 fF for the 13 wires of B8 to B5's 15 units. A bit of few units
   gets the most a unit, the MSB the least.
@@ -298,30 +300,37 @@ adds straight to the bit's weight. It is about 0.69 fF a unit, and it is not the
 With the LSB segment trimmed to the MSB segment's mean unit, the mid-scale code's width less one
 LSB is about 15.5 times the difference between a B9 unit's weight and the mean of the B8 to B5
 units', so every 0.01 fF a unit that B9 couples less to TOP takes about 0.2 LSB off it. The
-first drawing gave B9 12 of the 22 dummy-facing sides: B9 coupled 0.685 fF a unit against
-0.693 fF for B8 to B5, 0.0025 fF of the difference from the sides and 0.0058 fF from the wires.
-B4's unit in the LSB segment's top left corner, beside Cb, adds 0.036 fF straight to TOP (Cb's
-top plate), which weighs 0.045 LSB on B4, below the MSB. A capacitance-only solution of that
-extracted netlist (TOP and BR floating, every plate driven; not kept as a bench) put the
+first drawing gave B9 12 of the 22 dummy-facing sides: B9 coupled 0.685 fF a unit against 0.693
+fF for B8 to B5, 0.0025 fF of the difference from the sides and 0.0058 fF from the wires. B4's
+unit in the LSB segment's top left corner, beside Cb, added 0.036 fF straight to TOP (Cb's top
+plate), worth 0.045 LSB on B4, one of the bits below the MSB. A capacitance-only solution
+of that extracted netlist (TOP and BR floating, every plate driven; not kept as a bench) put the
 mid-scale code 0.222 LSB narrow, 0.163 LSB of it from the unequal coupling a unit and 0.045 LSB
-from B4's coupling to TOP. The benches read 0.209 LSB (`dac_weights` at tt, nominal) and
-0.264 to 0.286 LSB (`cdac_array_dnl`, which steps each bit alone from code 0 and reads about
-0.05 LSB more at mid-scale than `dac_weights`, whose weights are read with the tops balanced).
+from B4's coupling to TOP. The benches read 0.209 LSB (`dac_weights` at tt, nominal) and 0.264
+to 0.286 LSB (`cdac_array_dnl`, which steps each bit alone from code 0 and reads the mid-scale
+DNL about 0.06 LSB lower than `dac_weights`, whose weights are read with the tops balanced).
 
 The units are now placed by that coupling: B9 on 10 sides, B8 on 6, B7 and B6 on 2 each, B5 and
-BX on one each (the same pattern in the LSB segment), still in common centroid and with the ring,
-the dummy column and Cb as they were. B9 couples 0.6875 fF a unit against 0.689 fF for B8 to
-B5. On the extracted arrays at tt `dac_weights` gives a mid-scale DNL of 0.0002 LSB and a
-largest DNL of 0.080 LSB (0.209 LSB before); `cdac_array_dnl` gives -0.061 LSB at mid-scale
-and 0.074 to 0.085 LSB at most over the corners (0.264 to 0.286 LSB before).
+BX on one each, still in common centroid and with the ring, the dummy column and Cb as they were.
+B9 couples 0.6875 fF a unit against 0.689 fF for B8 to B5. That alone left the D4 carries
+0.080 LSB too wide (`dac_weights` at tt, layout at commit fa87d21): B4's unit beside Cb coupled
+0.036 fF to Cb's top plate and about 1 fF more to Cb's bottom plate (BR) than an inner unit,
++0.045 and +0.038 LSB on B4. The LSB segment therefore has its termination beside Cb, where that
+coupling only loads BR, and the B4 unit in the termination's place; the pair stays point-
+symmetric, and the segment's B0 unit moves from the bottom edge into the corner (less than
+0.002 LSB). Cb was re-trimmed to 4.16 um for the 1 fF that no longer moves with B4. The MSB
+segment's unit beside Cb, a B9 unit, couples 1.03 fF to BR, which weighs about 0.04 LSB on B9
+through the bridge and is part of the balance above.
 
-What is left is at the D4 carries, +0.080 LSB: B4 is heavy against D3..D0 because its unit
-beside Cb couples 0.036 fF to Cb's top plate and about 1 fF more to Cb's bottom plate (BR) than
-an inner unit (+0.045 and +0.038 LSB). The same place in the MSB segment puts 1.03 fF from B9
-to BR, which weighs about 0.04 LSB through the bridge. Moving Cb off the segments' corners, or a
-VSS shield between Cb and the units beside it, would remove both; neither is drawn.
+On the extracted arrays at tt (layout at commit 9c9a176) `dac_weights` gives a largest DNL of
+0.053 LSB and a mid-scale DNL of 0.015 LSB (0.209 LSB before), and `cdac_array_dnl` 0.050 to
+0.075 LSB over the corners, -0.047 LSB at mid-scale at tt (0.264 to 0.286 LSB before).
 
 ## Not yet run
 
 The array is drawn and extracted; the plate drivers, the resets and the sampling switches are
 still schematics.
+
+Since the units were rearranged and Cb re-trimmed (commit 9c9a176), the macro's benches have run
+on the new array only as `dac_weights` (with its 30 samples) and `alpha` at tt; its other
+corners, the other benches and the macro's fault msb_unit_missing have not been run on it.

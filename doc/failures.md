@@ -94,9 +94,10 @@ Each entry says what failed, why, and what fixed it.
   and each bit's wire adds about 0.035 fF a column whatever the units it serves there. B9, with
   16 units on 8 wires and 12 of the 22 dummy-facing sides, coupled 0.685 fF a unit against
   0.693 fF for B8 to B5; B4's unit beside Cb coupling 0.036 fF to TOP took another 0.045 LSB.
-  Fix: the common-centroid pattern gives B9 10 dummy-facing sides and the single units one each
-  (mid-scale 0.0002 LSB, largest DNL 0.080 LSB at tt in `dac_weights`). The rest, at the D4
-  carries, is B4's unit beside Cb (DAC and sampling switches, section The drawn array).
+  Fix: the common-centroid pattern gives B9 10 dummy-facing sides and the single units one each,
+  and the LSB segment has its termination, not a B4 unit, beside Cb, with Cb re-trimmed to
+  4.16 um (largest DNL 0.053 LSB, mid-scale 0.015 LSB at tt in `dac_weights`; DAC and sampling
+  switches, section The drawn array).
 
 ## DAC weights
 
