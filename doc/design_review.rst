@@ -103,7 +103,7 @@ the worst over the corners, and the corner is named.
      - A wide reset device floating TOP at ff_hot leaks 0.4 to 2 mV a cycle.
      - Medium
      - Reset switch sized for R6, its PMOS well switched to VDDA during the conversion.
-     - sampling: top_droop_lsb at every corner
+     - top_hold: top_droop_lsb at every corner
      - met, 0.138 LSB (ff_hot)
    * - S1
      - The latch resets on the CLK fall on which the control reads COMP, so with any clock-tree

@@ -19,7 +19,7 @@ SUPPLY_TEMP = [
     ("ss devices, bcs passives, 1.08 V, -40 C", "ss_bcs", []),
     ("ff devices, wcs passives, 1.32 V, 85 C", "ff_wcs", []),
 ]
-BLOCK_BENCHES = ["comp_delay", "bias_settle", "alpha", "sampling", "decision_hold"]
+BLOCK_BENCHES = ["comp_delay", "bias_settle", "alpha", "sampling", "top_hold", "decision_hold"]
 
 RUNS = [(bench, label, corner, at) for bench in BLOCK_BENCHES for label, corner, at in SUPPLY_TEMP]
 

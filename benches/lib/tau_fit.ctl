@@ -1,7 +1,9 @@
 *ng_script
 * tau_fit: sampling time constant against input level, and the tracking error it gives, on the sampling bench's ramps
 
-* Windows are those of the sampling bench's ramps. tau_bad counts the measures that failed.
+* The sampling bench's ramps: INP rises 0 to 1 V in 100 ns, holds 20 ns and falls back in 100 ns.
+* The windows follow the start of the rise, found where INP first crosses 10 mV. tau_bad counts
+* the measures that failed.
 
 * tau at nine levels, rising ramp; index 4 is mid-scale
 let tau = vector(9)
@@ -9,6 +11,15 @@ let tauu = vector(9)
 let tauf = vector(9)
 let skew = vector(9)
 let tau_bad = 0
+let t_ramp = -999
+meas tran t_ramp when v(inp)=0.01 rise=1
+if t_ramp eq -999
+  let tau_bad = 1
+end
+let rise_from = t_ramp - 1e-9
+let rise_to = t_ramp + 109e-9
+let fall_from = t_ramp + 114e-9
+let fall_to = t_ramp + 229e-9
 let k = 0
 foreach lv 0.05 0.15 0.25 0.35 0.5 0.65 0.75 0.85 0.95
   let tp = -999
@@ -22,17 +33,17 @@ foreach lv 0.05 0.15 0.25 0.35 0.5 0.65 0.75 0.85 0.95
   let tx = -999
   let tuu = -999
   let t9f = -999
-  meas tran tp when v(inp)=$lv rise=1 from=400n to=510n
-  meas tran tq when v(inu)=$lv rise=1 from=400n to=510n
-  meas tran t9 when v(xdp.b9)=$lv rise=1 from=400n to=510n
-  meas tran t8 when v(xdp.b8)=$lv rise=1 from=400n to=510n
-  meas tran t7 when v(xdp.b7)=$lv rise=1 from=400n to=510n
-  meas tran t6 when v(xdp.b6)=$lv rise=1 from=400n to=510n
-  meas tran t5 when v(xdp.b5)=$lv rise=1 from=400n to=510n
-  meas tran tx when v(xdp.bx)=$lv rise=1 from=400n to=510n
-  meas tran tuu when v(bu)=$lv rise=1 from=400n to=510n
-  meas tran tf when v(inp)=$lv fall=1 from=515n to=630n
-  meas tran t9f when v(xdp.b9)=$lv fall=1 from=515n to=630n
+  meas tran tp when v(inp)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran tq when v(inu)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran t9 when v(xdp.b9)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran t8 when v(xdp.b8)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran t7 when v(xdp.b7)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran t6 when v(xdp.b6)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran t5 when v(xdp.b5)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran tx when v(xdp.bx)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran tuu when v(bu)=$lv rise=1 from=$&rise_from to=$&rise_to
+  meas tran tf when v(inp)=$lv fall=1 from=$&fall_from to=$&fall_to
+  meas tran t9f when v(xdp.b9)=$lv fall=1 from=$&fall_from to=$&fall_to
   let tau_bad = tau_bad + (tp eq -999) + (tq eq -999) + (t9 eq -999) + (t8 eq -999) + (t7 eq -999) + (t6 eq -999)
   let tau_bad = tau_bad + (t5 eq -999) + (tx eq -999) + (tuu eq -999) + (tf eq -999) + (t9f eq -999)
   let tau[k] = (16*(t9 - tp) + 8*(t8 - tp) + 4*(t7 - tp) + 2*(t6 - tp) + (t5 - tp) + (tx - tp))/32

@@ -128,8 +128,10 @@ TRACK_CONTROL = [
     "* tau at each level; the shift of TOPP, held by its reset switch, while INP ramps at 10 mV/ns",
     "let top_before = -999",
     "let top_ramp = -999",
-    "meas tran top_before find v(topp) at=395n",
-    "meas tran top_ramp find v(topp) at=450n",
+    "let t_before = t_ramp - 6e-9",
+    "let t_mid = t_ramp + 49e-9",
+    "meas tran top_before find v(topp) at=$&t_before",
+    "meas tran top_ramp find v(topp) at=$&t_mid",
     "if tau_bad > 0 | top_before eq -999 | top_ramp eq -999",
     "  echo \"ERROR track: a measure failed\"",
     "  quit 1",
@@ -141,7 +143,7 @@ TRACK_CONTROL = [
 
 def measure_sampling(env, parameters):
     control = ["source benches/lib/tau_fit.ctl", TRACK_CONTROL]
-    text = block_deck(env, "sampling", control=control, tran=("tran 20p", "tran 20p 640n 0 20p"))
+    text = block_deck(env, "sampling", control=control)
     figures, _ = run_deck(env, "track", text)
     taus = need(figures, ["tau_%d_ns" % i for i in range(9)], "track")
     for i, (level, tau) in enumerate(zip(TRACK_LEVELS, taus)):

@@ -7,9 +7,10 @@ and the comparator. The input is sampled on the bottom plates. TOP is released f
 falls at a CLK rise, and that edge is the sampling instant. SMP falls half a cycle later, and
 only then do the drivers take the MSB trial.
 
-Every figure below comes from one of two benches: `alpha` (benches/alpha.sp, one side loaded by
-the real comparator and srlatch, VCMT from spice/bias.sp) and `sampling` (benches/sampling.sp,
-both sides and the comparator, as in the converter). The figures are from the whole sign-off
+Every figure below comes from one of three benches: `alpha` (benches/alpha.sp, one side loaded by
+the real comparator and srlatch, VCMT from spice/bias.sp), and `sampling` and `top_hold`
+(benches/sampling.sp and benches/top_hold.sp, both sides and the comparator, as in the
+converter). The figures of `top_hold` were the sampling bench's until it was split in two. The figures are from the whole sign-off
 run `signoff run signoff/bansar.toml` at commit 89e8db5. They are schematic simulations with
 estimated wire loads.
 
@@ -68,7 +69,7 @@ unit scaled with the plate, in fingers of the same width, so all plates share on
 The `sampling` bench ramps INP from 0 to 1 V at 10 mV/ns through 100 ohm. The tau at a level is
 the delay from the VIN pin to the plate, weighted by each plate's share of Cs.
 
-| figure (sampling) | tt | ss_cold | ss_hot | ff_hot |
+| figure (sampling; top_droop and reset_residual from top_hold) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | tau at 0.05 V, ns | 0.033 | 0.027 | 0.045 | 0.035 |
 | tau at 0.25 V, ns | 0.045 | 0.049 | 0.077 | 0.045 |
@@ -101,7 +102,7 @@ TOP fell by 2 mV over a conversion (1.25 LSB). With the switched well the worst 
 
 The bridge node is reset by a minimum NMOS to VSS, which leaks least when off.
 
-| figure (sampling) | tt | ss_cold | ss_hot | ff_hot |
+| figure (sampling; top_droop and reset_residual from top_hold) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | vcmt_v, from spice/bias.sp | 0.600 | 0.612 | 0.649 | 0.594 |
 | rst_ov_p_mv, reset PMOS overdrive at VCMT | 248 | 184 | 284 | 322 |

@@ -69,7 +69,7 @@ noise draws.
 | offset_v | V | benches/comp_offset.sp, bisection on the decision |
 | noise_v | V rms | benches/comp_noise.sp, an estimate from .noise of the preamplifier with the latch referred through its gain |
 | delay_od_v_N, delay_ns_N | V, ns | benches/comp_delay.sp at 0.1, 1, 10 and 100 mV after a 0.5 V opposite residue, the worse polarity |
-| track_level_v_N, track_tau_ns_N | V, ns | benches/sampling.sp up to its tau fit (the first 640 ns): the charge-weighted delay of the sampled plates at nine input levels |
+| track_level_v_N, track_tau_ns_N | V, ns | benches/sampling.sp up to its tau fit: the charge-weighted delay of the sampled plates at nine input levels |
 | top_lag_ns | ns | the same run: TOPP's shift while INP ramps at 10 mV/ns with TRST high, over the gain and the slope |
 | cs_f | F | benches/model/cs.sp: the charge one side's top plate takes from a 0.6 V input ramp |
 | bias_settle_ns | ns | benches/bias_settle.sp: PD release to VBN and VCMT within 1 mV |
