@@ -69,8 +69,9 @@ def main(path):
         match = CONVERSION.match(line)
         if match:
             codes[int(match.group(1))] = int(match.group(2))
-    if sorted(codes) != list(range(1, 13)):
-        fail(f"{log} does not give the codes of conversions 1 to 12")
+    count = len(codes)
+    if count < 2 or sorted(codes) != list(range(1, count + 1)):
+        fail(f"{log} does not give the codes of conversions 1 to N")
 
     if "--replot" not in sys.argv:
         wave_deck(folder)
@@ -80,17 +81,17 @@ def main(path):
     half = vdda[0] / 2
     release = crossings(time, pd, half, rising=False)
     ready = crossings(time, drdy, half, rising=True)
-    if len(release) != 1 or len(ready) < 12:
+    if len(release) != 1 or len(ready) < count:
         fail(f"wave.txt has {len(release)} PD releases and {len(ready)} DRDY rises")
-    after_ns = (ready[:12] - release[0]) * 1e9
+    after_ns = (ready[:count] - release[0]) * 1e9
 
     # the waveform deck must repeat the signoff run's wake-up time
     wake_ns = after_ns[int(first) - 1]
     if abs(wake_ns - 1e3 * t_wake_us) > 1:
         fail(f"wave.sp gives {wake_ns:.1f} ns to conversion {int(first)}, the run {1e3 * t_wake_us:.1f} ns")
 
-    errors = [codes[k] - settled for k in range(1, 13)]
-    shown = (time >= release[0] - 100e-9) & (time <= ready[11])
+    errors = [codes[k] - settled for k in range(1, count + 1)]
+    shown = (time >= release[0] - 100e-9) & (time <= ready[count - 1])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.0, 4.4), sharex=True,
                                          gridspec_kw={"height_ratios": [1, 1.2]})
     top.plot((time[shown] - release[0]) * 1e9, vcmt[shown], label="VCMT")
@@ -111,7 +112,7 @@ def main(path):
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
 
-    data = {"drdy_after_pd_ns": [round(t, 2) for t in after_ns], "codes": [codes[k] for k in range(1, 13)],
+    data = {"drdy_after_pd_ns": [round(t, 2) for t in after_ns], "codes": [codes[k] for k in range(1, count + 1)],
             "settled_code": settled, "first_good_conversion": first, "t_wake_us": t_wake_us}
     source = f"{name}, with the waveforms of its deck rerun in the run folder"
     save(figure, path, "wake-up at tt", source, data)
