@@ -3,20 +3,17 @@
 
 * each step: two CLKC cycles at a fixed input; the second decision is read 15 ns after its rise
 * d = +1: OUTP rose (the input is above the offset), -1: OUTN rose. The search state lives in
-* the const plot, and each step's transient is destroyed after it is read.
+* the const plot, and each step's transient is destroyed after it is read. An offset outside
+* +-40 mV leaves one end of the bracket where it started, and fails.
 setplot const
 let lo = -40e-3
 let hi = 40e-3
+let lo_moved = 0
+let hi_moved = 0
 let ok = 1
 let n = 0
-while n < 13
+while n < 11
   let x = 0.5*(lo + hi)
-  if n = 0
-    let x = lo
-  end
-  if n = 1
-    let x = hi
-  end
   alterparam vos = $&x
   reset
   tran 20p 64n 0 50p
@@ -42,23 +39,23 @@ while n < 13
     let ok = 0
     break
   end
-  if n = 0 & d > 0
-    echo "ERROR offset below -40 mV"
-    let ok = 0
-    break
-  end
-  if n = 1 & d < 0
-    echo "ERROR offset above +40 mV"
-    let ok = 0
-    break
-  end
-  if n > 1 & d > 0
+  if d > 0
     let hi = x
+    let hi_moved = 1
   end
-  if n > 1 & d < 0
+  if d < 0
     let lo = x
+    let lo_moved = 1
   end
   let n = n + 1
+end
+if ok = 1 & lo_moved = 0
+  echo "ERROR offset below -40 mV"
+  let ok = 0
+end
+if ok = 1 & hi_moved = 0
+  echo "ERROR offset above +40 mV"
+  let ok = 0
 end
 
 * 11 halvings of 80 mV leave a 39 uV bracket
