@@ -113,8 +113,7 @@ XDN topn inn vcmt smp trst dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref vddd 0 c
 
 .control
 set num_threads=1
-* a 2 ns maximum step gives the weights of a 0.5 ns one to six digits; the edges set the step
-tran 0.5n 2307.6n 0 2n
+tran 0.5n 2307.6n
 let top_diff = v(topp) - v(topn)
 
 * TOPP - TOPN 1 ns before the end of each level: A at 4 T, B at 5 T, A at 6 T of each slot
