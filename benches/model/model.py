@@ -244,7 +244,9 @@ def read_inputs(vref):
 
 
 def inlined(path):
-    """A project deck piece with its own includes written out, and $ROOT as d_cosim needs it."""
+    """A project deck piece with its own includes written out, and $ROOT as d_cosim needs it.
+    ngspice runs in the project's root and lowercases d_cosim's arguments, so $ROOT becomes "."
+    and a root whose path has capitals still finds the control's image."""
     out = []
     with open(os.path.join(ROOT, path)) as f:
         for line in f.read().splitlines():
@@ -252,7 +254,7 @@ def inlined(path):
             if match and not LEAF_INCLUDE.match(line):
                 out.append(inlined(match.group(1)))
             else:
-                out.append(line.replace("$ROOT", ROOT))
+                out.append(line.replace("$ROOT", "."))
     return "\n".join(out)
 
 

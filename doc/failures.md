@@ -129,3 +129,8 @@ Each entry says what failed, why, and what fixed it.
   was tied to the sampling instants). With a sample exactly on the zero crossing the samples
   come in exact opposite pairs and the quantisation error does not spread evenly. Fix: the
   SNDR sine's zero crossing sits 100 ns before a sampling instant (61.1 dB with the ideal set).
+- **The model bench's transistor deck ran no conversion in a checkout whose path has capitals.**
+  ngspice lowercases the arguments of d_cosim, so the control's image, named by its absolute
+  path, was not found ("Unable to open input file"), DRDY never rose and convert_dc failed.
+  Signoff's own benches were not affected, since signoff copies the image into the run folder.
+  Fix: the model bench names the image relative to the project's root, where its ngspice runs.
