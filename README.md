@@ -90,6 +90,29 @@ the DAC weights (22) and the sampling bench (19). The planted faults take 10 min
 (21 core-minutes), almost all of it the sampling-switch fault rerunning its bench at four
 corners.
 
+### CI time after the bench cuts (an estimate)
+
+This table is an estimate, not a run. The first column is each bench's core-minutes in the run
+at 773b257. The second scales it by the ratio of one run of the bench before and after its
+change at tt (ss_cold as well for wakeup) on the same machine. The final sign-off run's
+figures replace it. No row, limit, sample count or seed changed. Each changed bench's row
+figures agree with the old ones within 1e-4 in the row's unit (the simulator's noise at its
+time step), and the offsets and the model's sine at tt exactly.
+
+| bench | core-minutes at 773b257 | estimate | change |
+|---|---|---|---|
+| convert | 72.5 | 72.5 | none: one warm-up and 20 judged conversions, and a coarser step saves nothing (the clock's edges set it) |
+| model | 58.4 | 54 | the sampling deck's ramps start at 20 ns, the offset search takes 11 transients |
+| wakeup | 41.9 | 20.5 | six conversions in place of twelve, power-down released after five cycles in place of 26 |
+| comp_offset | 33.2 | 28.1 | 11 transients a search in place of 13 (same offsets) |
+| model_mismatch | 31.1 | 30 | the offset search |
+| dac_weights | 21.5 | 21.5 | none: a coarser step moves the model's gain by 2e-6 and flips a code of its sine |
+| sampling | 19.2 | 3.9 | the ramps alone, from 20 ns in place of 400 ns |
+| top_hold | (in sampling) | 1.5 | new: the top plate's hold and reset residual, at a 0.2 ns step |
+| power, alpha, the rest | 27.2 | 27.2 | none |
+| main run | 305 | 259 | |
+| planted faults | 21 | about 5 | the sampling-switch fault reruns the one-minute sampling bench |
+
 ## Using it
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog, Magic with the kit's
