@@ -4,10 +4,10 @@
 * Two samples (INP = 1 V, INN = 0, and the reverse) are each held at the MSB trial for one
 * conversion (11 cycles, 423 ns) with the reset switches off: each TOP's drift is referred to
 * the input. The reset residual is TOPP - TOPN at the second sampling instant, after 2.5 cycles
-* of track from a held MSB trial. The first sample is tracked from the operating point, 2.5
-* cycles as in the converter. The drift at tt is about 40 uV, below the simulator's voltage
-* tolerance (reltol 1e-4), so it moves by a few uV with the time step. A 0.2 ns step gives the
-* figures of a 20 ps one within 0.0001 LSB at tt and ff_hot, in an eighth of the time.
+* of track from a held MSB trial. The inputs step 52 ns and 92 ns before the two sampling
+* instants. The drift at tt is about 40 uV, below the simulator's voltage tolerance (reltol
+* 1e-4), so it moves by a few uV with the time step. A 0.2 ns maximum step gives the figures
+* of a 20 ps one within 0.0001 LSB at every corner, in an eighth of the time.
 
 .include spice/cdac.sp
 .include spice/tg.sp
@@ -35,9 +35,10 @@ XHOLD outp outn comp compb vddc 0 srlatch
 VCLKC clkc_src 0 {0 + 0}
 RCLKC clkc_src clkc 100
 
-* inputs: sampled at 1 V at 2.5 T and at 0 V at 17.5 T; INN = 1 V - INP
-VINP inp_src 0 PWL(0 1.0 {15.1*tclk} 1.0 {15.1*tclk+1n} 0)
-VINN inn_src 0 PWL(0 0 {15.1*tclk} 0 {15.1*tclk+1n} 1.0)
+* inputs: 0 V, stepped to 1 V 52 ns before the sampling instant at 2.5 T, then to 0 V at 15.1 T
+* for the one at 17.5 T; INN = 1 V - INP
+VINP inp_src 0 PWL(0 0 43.87n 0 44.87n 1.0 {15.1*tclk} 1.0 {15.1*tclk+1n} 0)
+VINN inn_src 0 PWL(0 1.0 43.87n 1.0 44.87n 0 {15.1*tclk} 0 {15.1*tclk+1n} 1.0)
 RINP inp_src inp 100
 RINN inn_src inn 100
 
