@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was read three times by reviewers who had no part in it. The first round (R1 to R10)
+The plan was read four times by reviewers who had no part in it. The first round (R1 to R10)
 worked concrete cases through the plan before any circuit existed. The second (S1 to S3) read
 the plan again against the specification once the first circuits were in. The third (P1 to
 P5) read the work for the drawn core, the model and the logic flow against the project as it
 stood when the whole converter first worked at every corner, and against the sign-off
-command's documentation. Each finding held for the plan as written, and each was fixed in the
+command's documentation. The fourth (Q1 to Q5) read the plan's second phase (the capacitor
+array drawn, CI's time and the foreground offset trim) against the signed-off design, the
+sign-off command's rules and the kit's model and generator files. Each finding held for the plan as written, and each was fixed in the
 plan before the work it concerns.
 
 The last result of each test comes from the run named at the foot of the table. Figures are
@@ -167,6 +169,50 @@ the worst over the corners, and the corner is named.
      - The logic's bench runs the model with its ideal set and says so.
      - the logic's bench around the model
      - met: 0 failures, the bench prints that the ideal set is in force
+   * - Q1
+     - Monotonic trim units hung on VBN need about 12.6 pF there, which IREF charges in about
+       340 ns: bias settling near 0.5 us and wake-up near 1.04 us against 1 us.
+     - High
+     - Small trim units (under 1 um2 each); the widest step is bounded instead of
+       monotonicity; bias_settle and wakeup rerun with the trim in place.
+     - owed to the foreground offset trim (the next landing): bias_settle and wakeup with the trim
+     - owed: no trim is built yet
+   * - Q2
+     - The calibration sees only the comparator's offset; the DAC's mid-scale DNL and the reset
+       switches' injection add about 0.3 mV sigma, so a 0.5 mV converter-offset row fails in two
+       or three of 30 samples.
+     - Medium
+     - The row holds the comparator's residual after calibration and prints the DAC's term
+       apart; the calibrated converter converts the centres of codes 511 and 512 right.
+     - owed to the foreground offset trim (the next landing)
+     - owed: no trim is built yet
+   * - Q3
+     - A power-down in mid-calibration leaves a half-searched trim that later wakes keep.
+     - Medium
+     - The search runs in a working register that drives TRIM only while calibrating and is
+       copied to the kept register after the last trial; bench cases for PD, RSTN and a stopped
+       clock mid-search.
+     - owed to the foreground offset trim (the next landing)
+     - owed: no trim is built yet
+   * - Q4
+     - The planted DAC fault and the sign-off setup break when the capacitors move to the drawn
+       array: the missing-unit patch no longer applies, and the model's decks lose cdac.sp.
+     - Medium
+     - The missing unit is a patch to the array's layout script; a second circuit fault that
+       moves a model figure is the bridge reset on the wrong phase in the DAC's drive; cell
+       lists name cdac_array and cdac_drive; the model's decks keep cdac.sp.
+     - the faults msb_unit_missing (layout) and bridge_reset_phase (schematic), both aimed at
+       sndr_dac; the model benches' decks
+     - @Q4@
+   * - Q5
+     - Facing TopMetal1 of TOP and BR where the segments meet adds 2 to 3 fF in parallel with
+       Cb, making the LSB segment 8 to 12 % heavy.
+     - High
+     - A dummy row or TopMetal1 VSS shield between the segments; Cb set from the LSB weight
+       measured on the extracted array.
+     - the array's weight bench on its extracted netlist (the array's own sign-off) and
+       dac_weights on the extracted arrays
+     - @Q5@
 
 Results: `signoff run signoff/bansar.toml` and `signoff run signoff/comparator.toml` at commit
 3ec26e7, with the comparator extracted and the other blocks as schematics with estimated wire
