@@ -13,6 +13,8 @@ import tomllib
 import zlib
 from pathlib import Path
 
+import netlists
+
 CONFIG = Path("signoff/bansar.toml")
 PENDING = Path("signoff/pending")
 TEMPLATE = Path("scripts/datasheet.md.in")
@@ -223,21 +225,10 @@ def min_typ_max(row, found):
 
 def netlist_source(spec_dir, bench):
     """'comparator extracted; bias, srlatch schematic' from the run's own cells.spice."""
-    runs = sorted((spec_dir / bench).glob("*/cells.spice"))
-    if not runs:
+    found = netlists.netlist_source(spec_dir, bench)
+    if found is None:
         fail(f"{spec_dir / bench} holds no cells.spice, so the netlist of bench {bench} is unknown")
-    cells = runs[0]
-    extracted, schematic = [], []
-    for line in cells.read_text().splitlines()[1:]:
-        match = re.match(r"^\* (\w+)(, extracted\b.*)?$", line)
-        if match:
-            (extracted if match.group(2) else schematic).append(match.group(1))
-    parts = []
-    if extracted:
-        parts.append(", ".join(extracted) + " extracted")
-    if schematic:
-        parts.append(", ".join(schematic) + " schematic")
-    return "; ".join(parts)
+    return found
 
 
 def source(row, found, spec_dir, benches, cells):
