@@ -46,7 +46,34 @@ antenna = metric("5_2_route.json", "detailedroute__antenna__violating__nets")
 if not os.path.isfile(os.path.join(reports, "5_route_drc.rpt")):
     sys.exit("ERROR: no DRC report from the detailed router")
 
+# The flow's own report_power at the finish, after extraction, at each of its corners. No
+# set_power_activity is given, so OpenSTA's default activity holds: every input but the clock
+# 0.1 transitions a clock period and high half the time, propagated through the cells; the
+# clock toggles at its 26 MHz period.
+power, corner, inside = {}, None, False
+with open(os.path.join(reports, "6_finish.rpt")) as f:
+    for line in f:
+        words = line.split()
+        if line.strip() == "finish report_power":
+            inside = True
+        elif line.startswith("=====") and power:
+            inside = False
+        elif inside and words[:1] == ["Corner:"] and len(words) == 2:
+            corner = words[1]
+        elif inside and words[:1] == ["Total"] and len(words) >= 5 and corner is not None:
+            try:
+                power[corner] = float(words[4])
+            except ValueError:
+                pass
+if not power or any(not math.isfinite(v) or v <= 0 for v in power.values()):
+    sys.exit(f"ERROR: no total power in the flow's report 6_finish.rpt ({power})")
+for name, watts in sorted(power.items()):
+    print(f"power at the flow's {name} corner: {watts * 1e6:.3f} uW")
+print("activity: OpenSTA's default, no set_power_activity: every pin unannotated, inputs at its default toggle rate of 0.1 a clock period, propagated through the cells; CLK at 26 MHz")
+
 print(f"setup_slack_ns = {setup:.4f}")
 print(f"hold_slack_ns = {hold:.4f}")
 print(f"route_violations = {int(drc + antenna)}")
+# the larger of the two corners
+print(f"power_uw = {max(power.values()) * 1e6:.4f}")
 EOF

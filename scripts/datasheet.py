@@ -494,6 +494,30 @@ def single_value(row, values, entries):
     return f"{number(typical[0])} {row.get('unit', '')}".strip()
 
 
+def run_figures(spec_dir):
+    """The figures that the run recorded in its report.json, beside its spec folder: the goals'
+    formulas of the rows' figures among them."""
+    path = spec_dir.parent / "report.json"
+    if not path.is_file():
+        fail(f"{path} is missing, so the run's recorded figures are unknown")
+    figures = json.loads(path.read_text()).get("figures")
+    if not isinstance(figures, dict):
+        fail(f"{path} holds no figures")
+    return figures
+
+
+def goal_value(figures, name, decibels=False):
+    """A goal's figure from the run; decibels gives 10 log10 of a recorded power ratio."""
+    value = figures.get(name)
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        fail(f"the run recorded no figure {name} (a [[goal]] of {CONFIG})")
+    if decibels:
+        if value <= 0:
+            fail(f"the run's figure {name} is {value}, not a positive ratio")
+        return number(10 * math.log10(value))
+    return number(value)
+
+
 def current_rows():
     global revision
     kept, revision = revision, None
@@ -542,6 +566,10 @@ def main(values_path, run, output="doc/datasheet.md"):
             return row_table(names, rows, values, entries, spec_dir, benches, cells, corner_names)
         if kind == "value":
             return single_value(rows[argument], values, entries)
+        if kind == "goal":
+            return goal_value(run_figures(spec_dir), argument)
+        if kind == "goal_db":
+            return goal_value(run_figures(spec_dir), argument, decibels=True)
         if kind == "figure":
             return figure(argument)
         if kind == "model_figures":

@@ -199,7 +199,7 @@ benches count 20089 failures.
 
 `flow/run.sh` takes `sar_ctrl` through the kit's stock OpenROAD flow (ihp-sg13g2) from synthesis
 to route and the final report, in `build/flow` on two threads, and prints `setup_slack_ns`,
-`hold_slack_ns` and `route_violations`. `make logic-flow` runs it, and so does the sign-off's
+`hold_slack_ns`, `route_violations` and `power_uw`. `make logic-flow` runs it, and so does the sign-off's
 command bench `logic_flow`. The flow repairs and times the slow and fast Liberty corners together
 with a 5 % derate (early 0.95, late 1.05). The clock tree keeps a fanout of 8, the routing tracks
 sit on the cells' grid, and the fillers go in before detailed routing.
@@ -221,3 +221,13 @@ slack of 5.53 ns (DN through PDI's gating, launched at a CLK rise), a hold slack
 153 um die. COMP has 13.6 ns of setup and 20.5 ns of hold slack, and the CLKC gate 0.22 ns to
 spare at the fast corner. The flow's slack comes from one session with both corners loaded;
 OpenSTA with one corner at a time on the routed layout gave a hold slack of 0.090 ns.
+
+`power_uw` is the flow's own report_power in its final report (6_finish.rpt, after extraction),
+the larger of its two corners. The flow sets no switching activity, so OpenSTA's default holds:
+every pin is unannotated, the inputs take its default toggle rate of 0.1 a clock period, and the
+registers' and gates' activity is propagated from them through the cells; CLK runs at its 26 MHz
+period. The figure is therefore an estimate: two thirds of it is the registers' internal power,
+which the clock sets, and COMP in a real conversion toggles more often than the default. A run
+on the logic and flow settings of 4e95bee (`make logic-flow`, 98 s) gave 105 uW at the fast
+corner (1.32 V, -40 C) and 69.8 uW at the slow one (1.08 V, 125 C); of the fast corner's total,
+the registers took 65 % and the clock tree 32 %.
