@@ -33,6 +33,7 @@ include layout/layout.mk
 include scripts/kit_rules.mk
 include tests/bench/bench.mk
 include benches/model/model.mk
+include benches/overrange.mk
 include flow/flow.mk
 include scripts/datasheet.mk
 
