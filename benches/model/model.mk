@@ -14,9 +14,10 @@ linearity: cosim
 	  --out $(RECORDS_OUT)/linearity_samples > $(RECORDS_OUT)/linearity_samples.log 2>&1
 	python3 benches/model/records.py linearity $(RECORDS_OUT) | tee $(RECORDS_OUT)/linearity.md
 
-# 32 conversions of a coherent sine on transistors at tt, and the model on the same samples
+# 32 conversions of a coherent sine on transistors at tt and ss_hot, the slow corner where the
+# sample lags most, and the model on the same samples; the two corners at once on two cores
 sine-transistor: cosim
 	@mkdir -p $(RECORDS_OUT)
-	signoff sim $(RECORDS) sine_transistor --corner tt -j 1 \
-	  --out $(RECORDS_OUT)/sine_transistor_tt > $(RECORDS_OUT)/sine_transistor_tt.log 2>&1
+	signoff sim $(RECORDS) sine_transistor --corner tt,ss_hot -j 2 \
+	  --out $(RECORDS_OUT)/sine_transistor_corners > $(RECORDS_OUT)/sine_transistor_corners.log 2>&1
 	python3 benches/model/records.py sine $(RECORDS_OUT) | tee $(RECORDS_OUT)/sine_transistor.md

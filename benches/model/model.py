@@ -125,17 +125,11 @@ def measure_dac(env, parameters):
 
 TRACK_LEVELS = [0.05, 0.15, 0.25, 0.35, 0.5, 0.65, 0.75, 0.85, 0.95]
 TRACK_CONTROL = [
-    "* tau at each level; the shift of TOPP, held by its reset switch, while INP ramps at 10 mV/ns",
-    "let top_before = -999",
-    "let top_ramp = -999",
-    "meas tran top_before find v(topp) at=395n",
-    "meas tran top_ramp find v(topp) at=450n",
-    "if tau_bad > 0 | top_before eq -999 | top_ramp eq -999",
+    "* tau at each level",
+    "if tau_bad > 0",
     "  echo \"ERROR track: a measure failed\"",
     "  quit 1",
     "end",
-    "let top_shift_mv = (top_ramp - top_before)*1000",
-    "echo \"top_shift_mv = $&top_shift_mv\"",
 ] + ["let tau_%d_ns = tau[%d]*1e9\necho \"tau_%d_ns = $&tau_%d_ns\"" % (i, i, i, i) for i in range(9)]
 
 
@@ -147,11 +141,15 @@ def measure_sampling(env, parameters):
     for i, (level, tau) in enumerate(zip(TRACK_LEVELS, taus)):
         parameters["track_level_v_%d" % i] = level
         parameters["track_tau_ns_%d" % i] = tau
-    # While tracking, the reset switch holds TOP against the current that the sampled plates
-    # pass, so TOP is ahead of VCMT by R Cs times the slope when it is released: the sample
-    # lags by that over the gain, on top of the switch's own lag
-    shift = need(figures, ["top_shift_mv"], "track")[0] * 1e-3
-    parameters["top_lag_ns"] = shift / 0.01 / parameters["gain"]
+    # The model samples at TRST's fall, and its TRST is the logic's. The transistors' sample lags
+    # TRST_L's crossing by the switches' tau, by R Cs times the slope that the top-plate reset
+    # holds TOP ahead of VCMT while tracking, less the time the level shifter and the reset switch
+    # take to open. The release deck measures the whole lag at 0.5 V a side; top_lag is what is
+    # left of it after tau there.
+    figures, _ = run_deck(env, "release", block_deck(env, "model/release"))
+    lag = need(figures, ["release_lag_ns"], "release")[0]
+    half = TRACK_LEVELS.index(0.5)
+    parameters["top_lag_ns"] = lag - taus[half]
 
 
 def measure_cs(env, parameters):
@@ -242,7 +240,9 @@ def read_inputs(vref):
 
 
 def inlined(path):
-    """A project deck piece with its own includes written out, and $ROOT as d_cosim needs it."""
+    """A project deck piece with its own includes written out, and $ROOT as d_cosim needs it:
+    ngspice lowers the case of a path in sim_args, so the path is given from the project's root,
+    where run_deck starts ngspice, and the root's own name stays out of it."""
     out = []
     with open(os.path.join(ROOT, path)) as f:
         for line in f.read().splitlines():
@@ -250,7 +250,7 @@ def inlined(path):
             if match and not LEAF_INCLUDE.match(line):
                 out.append(inlined(match.group(1)))
             else:
-                out.append(line.replace("$ROOT", ROOT))
+                out.append(line.replace("$ROOT/", ""))
     return "\n".join(out)
 
 
@@ -313,7 +313,7 @@ while k le {count}
   let ts = -1
   meas tran ts when v(xdut.trst_l)=$&vhalf fall=$&n
   let drdy_rise = n
-  source {root}/benches/lib/read_code.ctl
+  source benches/lib/read_code.ctl
   if code < 0 | ts < 0 | tr < ts
     echo "ERROR conversion $&k: no code, or no sampling instant before it"
     quit 1
@@ -324,7 +324,7 @@ end
 quit 0
 .endc
 .end
-""".format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, tclk=TCLK,
+""".format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], tclk=TCLK,
            testbench=inlined("benches/lib/testbench.sp"), sources=sources, count=count,
            stop=T_FIRST_SAMPLE + count * 13 * TCLK + 12 * TCLK)
 
@@ -536,16 +536,24 @@ def run_sine_transistor(env, parameters):
     transistor = [code for code, _ in results]
     # the model samples on CLK's rise itself; the converter's TRST crosses later, by lead
     lead = sum(t - (origin + k * 13 * TCLK) for k, (_, t) in enumerate(results)) / samples
-    rows = run_model(env, image, parameter_file, "+sine=%d,%d,%g +sine_lead_ns=%.4f" % (samples, cycles, SINE_DBFS, lead * 1e9), "sine32")
-    model = [int(r[0]) for r in rows]
+    mode = "+sine=%d,%d,%g +sine_lead_ns=%.4f" % (samples, cycles, SINE_DBFS, lead * 1e9)
+    model = [int(r[0]) for r in run_model(env, image, parameter_file, mode, "sine32")]
+    # the transistors are noiseless in transient, so the model also runs without its noise
+    quiet_file = write_parameters(env, dict(parameters, noise_v=0.0, cs_f=0.0), "parameters_quiet.txt")
+    quiet = [int(r[0]) for r in run_model(env, image, quiet_file, mode, "sine32_quiet")]
+    if not len(model) == len(quiet) == samples:
+        raise BenchError("the model gave %d and %d sine codes of %d" % (len(model), len(quiet), samples))
     with open(os.path.join(env["SIGNOFF_DIR"], "sine32.txt"), "w") as f:
-        f.write("# sample transistor_code model_code\n")
-        f.writelines("%d %d %d\n" % (k, t, m) for k, (t, m) in enumerate(zip(transistor, model)))
+        f.write("# sample transistor_code model_code model_code_without_noise\n")
+        f.writelines("%d %d %d %d\n" % (k, t, m, q) for k, (t, m, q) in enumerate(zip(transistor, model, quiet)))
     report("sndr_transistor_db", spectrum(transistor, cycles)[0])
     report("sndr_model_db", spectrum(model, cycles)[0])
     report("code_difference_max_lsb", max(abs(t - m) for t, m in zip(transistor, model)))
     report("codes_different", sum(1 for t, m in zip(transistor, model) if t != m))
+    report("code_difference_quiet_max_lsb", max(abs(t - q) for t, q in zip(transistor, quiet)))
+    report("codes_different_quiet", sum(1 for t, q in zip(transistor, quiet) if t != q))
     report("sampling_lead_ns", lead * 1e9)
+    report("top_lag_ns", parameters["top_lag_ns"])
 
 
 def main():

@@ -47,21 +47,28 @@ def linearity(out):
 
 
 def sine(out):
-    folder = runs(out, "sine_transistor")[0]
-    found = figures(folder)
-    names = ["sndr_transistor_db", "sndr_model_db", "code_difference_max_lsb", "codes_different", "sampling_lead_ns"]
-    missing = [n for n in names if n not in found]
-    if missing:
-        sys.exit("ERROR records: %s printed no %s" % (folder, ", ".join(missing)))
-    print("| figure | value |")
-    print("|---|---|")
+    names = ["sndr_transistor_db", "sndr_model_db", "code_difference_max_lsb", "codes_different",
+             "code_difference_quiet_max_lsb", "codes_different_quiet", "sampling_lead_ns", "top_lag_ns"]
+    folders = runs(out, "sine_transistor")
+    found = []
+    for folder in folders:
+        figures_here = figures(folder)
+        missing = [n for n in names if n not in figures_here]
+        if missing:
+            sys.exit("ERROR records: %s printed no %s" % (folder, ", ".join(missing)))
+        found.append(figures_here)
+    print("| figure | " + " | ".join(folder.name for folder in folders) + " |")
+    print("|---|" + "---|" * len(folders))
     for name in names:
-        print("| %s | %.4g |" % (name, found[name]))
-    print()
-    print("| sample | transistors | model |")
-    print("|---|---|---|")
-    for line in (folder / "sine32.txt").read_text().splitlines()[1:]:
-        print("| %s | %s | %s |" % tuple(line.split()))
+        print("| %s | " % name + " | ".join("%.4g" % f[name] for f in found) + " |")
+    for folder in folders:
+        print()
+        print("%s:" % folder.name)
+        print()
+        print("| sample | transistors | model | model without noise |")
+        print("|---|---|---|---|")
+        for line in (folder / "sine32.txt").read_text().splitlines()[1:]:
+            print("| %s | %s | %s | %s |" % tuple(line.split()))
 
 
 if __name__ == "__main__":

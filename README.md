@@ -107,12 +107,13 @@ in signoff/pending.
 | `make kit-rules` | measures the kit's rules LU.b and wide-line spacing on the drawn core; `make kit-rules-test` checks the script on small layouts of known faults |
 | `make bench-test` | runs the short tests of the benches' own measurements |
 | `make rtl-test` | runs the logic's benches in Icarus: the control alone, the control inside the real-number model, and the reset test |
-| `make logic-flow` | takes the conversion control through the stock OpenROAD flow and prints its slack and route violations |
+| `make logic-flow` | takes the conversion control through the stock OpenROAD flow and prints its slack, route violations and power |
 | `make test` | every build and test above, then both sign-offs, signoff/bansar.toml and signoff/comparator.toml (what CI runs) |
 | `make results` | writes the results table above from the last sign-off run |
 | `make crossings` | each block's shortest bench at the range crossings, once, outside CI (Range crossings) |
 | `make linearity` | the model's DNL and INL by code density at each corner and in 30 mismatch samples, outside CI (Real-number model) |
-| `make sine-transistor` | a 32-sample sine on transistors at tt beside the model on the same samples, outside CI (Real-number model) |
+| `make sine-transistor` | a 32-sample sine on transistors at tt and ss_hot beside the model on the same samples, outside CI (Real-number model) |
+| `make overrange` | inputs up to 20 % past full scale on transistors at every corner, outside CI (Datasheet, section Inputs past full scale) |
 | `make datasheet` | writes the datasheet from a sign-off run's values (Datasheet); `make plots` and `make model-plots` redraw its plots |
 
 ## Layout of the repository
