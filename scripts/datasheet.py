@@ -22,6 +22,7 @@ DOC = Path("doc")
 TESTBENCH = Path("benches/lib/testbench.sp")
 CLOCKED_DECKS = [Path("benches/convert.sp"), Path("benches/wakeup.sp")]
 CROSSINGS = DOC / "crossings.md"
+OVERRANGE = DOC / "overrange.md"
 MODEL_FIGURES = ["model_spectrum.png", "model_linearity.png"]
 USAGE = "usage: datasheet.py VALUES_CSV RUN [OUTPUT]"
 
@@ -445,6 +446,105 @@ def bench_conditions(corners):
     return "\n".join(lines)
 
 
+def markdown_tables(text):
+    """Each table of a page as a list of rows, each a list of cells, the header row first."""
+    tables, current = [], None
+    for line in text.splitlines():
+        if line.startswith("|"):
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if set("".join(cells)) <= set("-"):
+                continue
+            if current is None:
+                current = []
+                tables.append(current)
+            current.append(cells)
+        else:
+            current = None
+    return tables
+
+
+def over_range():
+    """The datasheet's account of inputs past full scale, from the over-range record's page."""
+    text = read_text(OVERRANGE)
+    made = re.search(r"^Made at commit (\w+)( with uncommitted changes)?\.", text, re.M)
+    if not made:
+        fail(f"{OVERRANGE} does not name the commit that made it")
+    if made.group(2):
+        fail(f"{OVERRANGE} was made with uncommitted changes, so no commit names its run")
+    tables = markdown_tables(text)
+    if len(tables) != 2 or len(tables[0]) < 2 or len(tables[1]) < 2:
+        fail(f"{OVERRANGE} does not have its two tables, the converter's and the held sample's")
+
+    def rows(table, columns):
+        found = []
+        for cells in table[1:]:
+            if len(cells) != columns:
+                fail(f"{OVERRANGE}: a row has {len(cells)} cells, {columns} expected")
+            try:
+                found.append([cells[0]] + [float(c) for c in cells[1:]])
+            except ValueError:
+                fail(f"{OVERRANGE}: a row of {cells[0]} holds a cell that is not a number")
+        return found
+
+    converter = rows(tables[0], 10)
+    held = rows(tables[1], 6)
+    corners = [r[0] for r in converter]
+    if sorted(corners) != sorted(r[0] for r in held):
+        fail(f"{OVERRANGE}: its two tables are not of the same corners")
+
+    def worst(table, column):
+        row = max(table, key=lambda r: r[column])
+        return row[column], row[0]
+
+    unclamped = sum(r[2] for r in converter)
+    in_progress, in_progress_corner = worst(converter, 3)
+    after, after_corner = worst(converter, 4)
+    excursion, excursion_corner = worst(converter, 7)
+    low = min(r[8] for r in converter)
+    high = max(r[9] for r in converter)
+    shift_row = max(held, key=lambda r: abs(r[3]))
+    shift, shift_10, shift_corner = abs(shift_row[3]), abs(shift_row[2]), shift_row[0]
+    low_side = max(abs(r[4]) for r in held)
+    high_side = max(abs(r[5]) for r in held)
+    clamp = ("Every input past full scale gave code 0 or 1023 at every corner: the code clamps."
+             if unclamped == 0 else
+             f"{int(unclamped)} of the inputs past full scale did not give code 0 or 1023.")
+    affected = "{} by up to {} LSB ({})"
+    next_text = ("is not affected" if after == 0 else affected.format("errs", number(after), after_corner))
+    progress_text = ("is not affected" if in_progress == 0 else
+                     affected.format("errs", number(in_progress), in_progress_corner))
+    lines = [
+        "The input range is 2 VREF peak-to-peak differential, each side from 0 to VREF about a",
+        "common mode of VREF/2, and every figure of this page holds within it. Inputs up to 20 %",
+        "past full scale were converted on transistors at every corner, each followed by an",
+        f"ordinary input; at the pins, behind the benches' source resistance, a side went from",
+        f"{number(low)} to {number(high)} V. {clamp} TOP and the bridge nodes went at most",
+        f"{number(excursion)} mV past VSS or VDDA ({excursion_corner}). The conversion after an",
+        f"input past full scale {next_text}.",
+        "",
+        f"The conversion in progress when an input goes past full scale {progress_text}. A side",
+        "below VSS gives the NMOS of its off sampling switches, whose gates sit on VSS, a positive",
+        "gate-source voltage, and each passes a current from its held bottom plate to the pin,",
+        "which only the plate's driver holds. At 20 % past full scale the side past VREF moved",
+        f"its top by at most {number(high_side)} mV, against {number(low_side)} mV for the side",
+        f"below VSS. A held sample moves by {number(shift_10)} LSB at 10 % and {number(shift)} LSB",
+        f"at 20 % past full scale ({shift_corner}, every sampled plate on VREF, the worst case).",
+        "Keep each input at or above VSS while a conversion that matters is in progress (Design",
+        "failures, section Whole converter).",
+        "",
+        "| corner | inputs past full scale not clamped | conversion in progress, largest error (LSB) | "
+        "conversion after, largest error (LSB) | TOP and bridge nodes past a rail (mV) | "
+        "held sample moved, 20 % past (LSB) |",
+        "|---|---|---|---|---|---|",
+    ]
+    shifts = {r[0]: abs(r[3]) for r in held}
+    for r in converter:
+        lines.append(f"| {r[0]} | {int(r[2])} | {number(r[3])} | {number(r[4])} | {number(r[7])} | "
+                     f"{number(shifts[r[0]])} |")
+    lines += ["", f"From `make overrange` at commit {made.group(1)} (Inputs past full scale)."]
+    return "\n".join(lines)
+
+
 def corner_table(corners):
     lines = ["| corner | devices | VDD, VDDA | temperature | resistors, capacitors |", "|---|---|---|---|---|"]
     for c in corners:
@@ -578,6 +678,8 @@ def main(values_path, run, output="doc/datasheet.md"):
             return corner_table(corners)
         if kind == "bench_conditions":
             return bench_conditions(corners)
+        if kind == "over_range":
+            return over_range()
         fail(f"the template has an unknown field {match.group(0)}")
 
     page = re.sub(r"\{\{([^}]*)\}\}", fill, template)
