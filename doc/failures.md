@@ -69,6 +69,22 @@ Each entry says what failed, why, and what fixed it.
   long device and off through the strong one, so the plates move slowly enough for the reset to
   hold TOP (16.5 mV past the rails at ss_hot, 29.5 mV at ff_hot, codes unchanged).
 
+- **A conversion erred by 1 LSB at ff_hot while the next input went 20 % past full scale**
+  (make overrange at ff_hot: input 16, ideal code 896, gave 897 while input 17 took INP to
+  -0.1 V at its source). With its gate on VSS, the NMOS of an off sampling switch whose input
+  side is below VSS has a positive gate-source voltage, and with a plate on VREF 1.1 V across
+  it; on fast devices at 85 C it passes microamperes from the held plate to the pin, which only
+  the plate's driver holds (about 600 ohm for B9's PMOS). A held sample with every sampled plate
+  on VREF moves by 1.2 LSB at 20 % past full scale and 0.24 LSB at 10 % at ff_hot, 0.12 LSB at
+  ss_hot, 0.06 LSB at tt and nothing at ss_cold (hold_leak); the side past VREF moves its top by
+  at most 0.05 mV. A scratch deck of the same kind (B9 alone on VREF, ff_hot) moved TOPP by
+  1.46 mV, and by 0.005 mV with the switches' NMOS gates held 0.3 V below VSS, which confirms
+  the path. Not mended: the macro has no
+  level below VSS to hold those gates off, and drivers strong enough to hold the plates (about
+  five times wider) would move every converter figure. The datasheet states the limit (Inputs
+  past full scale): codes past full scale clamp, the conversion after is not affected, and a
+  side below VSS during a conversion can move that conversion's code.
+
 ## Comparator layout
 
 - **The first routed core decided the 0.1 mV cases of comp_delay wrongly.** The XA track ran
