@@ -30,13 +30,16 @@ kT/C draw:
 
     v_side = level - (tau(level) + top_lag) * slope + sqrt(k T gain / Cs) * n
 
-tau(level) is the bottom plates' lag behind the pin through the sampling switch. top_lag comes
-from the top plate's reset. While tracking, the reset switch holds TOP against the current that
-the sampled plates pass, so TOP sits ahead of VCMT by R Cs times the slope, and that charge is
-kept when TOP is released. The sample then lags the pin by about R C_top, 1.6 ns at tt, which is
-far more than the switch's own 0.03 to 0.1 ns. It is the same at every level, so it is a delay
-and costs no SNDR, but without it the model's codes on a sine missed the transistors' by up to
-4 LSB (Design failures). The top plate holds Cs / gain when it is released, so
+tau(level) is the bottom plates' lag behind the pin through the sampling switch. top_lag is the
+rest of the sample's lag behind TRST. While tracking, the reset switch holds TOP against the
+current that the sampled plates pass, so TOP sits ahead of VCMT by R Cs times the slope, and that
+charge is kept when TOP is released; and the switch opens only after TRST, at the logic's level,
+has passed through the level shifter and the reset switch's gate has fallen. The sample therefore
+lags TRST's crossing by 1.5 ns at tt and 3.5 ns at ss_hot, far more than the switch's own 0.03
+to 0.15 ns. It is the same at every level, so it is a delay and costs no SNDR, but without it
+the model's codes on a sine missed the transistors' by up to 4 LSB (Design failures).
+benches/model/release.sp measures the whole lag on the converter's own sequence, and top_lag is
+what is left of it after tau at 0.5 V. The top plate holds Cs / gain when it is released, so
 sqrt(k T gain / Cs) is its kT/C referred to the input. An input is read as a ramp between its last two updates and carried along it to
 the sampling instant, so a sine driven on a fine step is sampled where it is, not where it was at
 its last update. An input that has not moved for 10 ns is taken as held, so a DC step is never
@@ -70,7 +73,7 @@ noise draws.
 | noise_v | V rms | benches/comp_noise.sp, an estimate from .noise of the preamplifier with the latch referred through its gain |
 | delay_od_v_N, delay_ns_N | V, ns | benches/comp_delay.sp at 0.1, 1, 10 and 100 mV after a 0.5 V opposite residue, the worse polarity |
 | track_level_v_N, track_tau_ns_N | V, ns | benches/sampling.sp up to its tau fit (the first 640 ns): the charge-weighted delay of the sampled plates at nine input levels |
-| top_lag_ns | ns | the same run: TOPP's shift while INP ramps at 10 mV/ns with TRST high, over the gain and the slope |
+| top_lag_ns | ns | benches/model/release.sp: both sides sampled as a conversion samples (TRST_L through the converter's level shifter, SMP half a clock later, then every plate driven to code 0 before the tops are read), twice held to give the gain and once on a ramp of 10 mV/ns a side through 0.5 V; the sample's lag behind TRST_L's VDD/2 crossing, less track_tau at 0.5 V |
 | cs_f | F | benches/model/cs.sp: the charge one side's top plate takes from a 0.6 V input ramp |
 | bias_settle_ns | ns | benches/bias_settle.sp: PD release to VBN and VCMT within 1 mV |
 | temp_c, seed | C, - | the corner's temperature; the run's seed |
