@@ -61,6 +61,35 @@ corners:
 | ss_hot | ss | 1.08 V | 85 C | wcs |
 | ff_hot | ff | 1.32 V | 85 C | bcs |
 
+## Inputs past full scale
+
+The input range is 2 VREF peak-to-peak differential, each side from 0 to VREF about a
+common mode of VREF/2, and every figure of this page holds within it. Inputs up to 20 %
+past full scale were converted on transistors at every corner, each followed by an
+ordinary input; at the pins, behind the benches' source resistance, a side went from
+-0.2 to 1.2 V. Every input past full scale gave code 0 or 1023 at every corner: the code clamps. TOP and the bridge nodes went at most
+119 mV past VSS or VDDA (ff_hot). The conversion after an
+input past full scale is not affected.
+
+The conversion in progress when an input goes past full scale errs by up to 1 LSB (ff_hot). A side
+below VSS gives the NMOS of its off sampling switches, whose gates sit on VSS, a positive
+gate-source voltage, and each passes a current from its held bottom plate to the pin,
+which only the plate's driver holds. At 20 % past full scale the side past VREF moved
+its top by at most 0.0525 mV, against 2.16 mV for the side
+below VSS. A held sample moves by 0.239 LSB at 10 % and 1.2 LSB
+at 20 % past full scale (ff_hot, every sampled plate on VREF, the worst case).
+Keep each input at or above VSS while a conversion that matters is in progress (Design
+failures, section Whole converter).
+
+| corner | inputs past full scale not clamped | conversion in progress, largest error (LSB) | conversion after, largest error (LSB) | TOP and bridge nodes past a rail (mV) | held sample moved, 20 % past (LSB) |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 99.5 | 0.0595 |
+| ss_cold | 0 | 0 | 0 | 71.5 | 0.000224 |
+| ss_hot | 0 | 0 | 0 | 105 | 0.122 |
+| ff_hot | 0 | 1 | 0 | 119 | 1.2 |
+
+From `make overrange` at commit c3cc020 (Inputs past full scale).
+
 ## Electrical characteristics
 
 From `signoff run signoff/bansar.toml at 3ec26e7`.
