@@ -113,7 +113,7 @@ in signoff/pending.
 | `make crossings` | each block's shortest bench at the range crossings, once, outside CI (Range crossings) |
 | `make linearity` | the model's DNL and INL by code density at each corner and in 30 mismatch samples, outside CI (Real-number model) |
 | `make sine-transistor` | a 32-sample sine on transistors at tt and ss_hot beside the model on the same samples, outside CI (Real-number model) |
-| `make overrange` | inputs up to 20 % past full scale on transistors at every corner, outside CI (Datasheet, section Inputs past full scale) |
+| `make overrange` | inputs up to 20 % past full scale on transistors at every corner, and a held sample while an input is past a rail, outside CI; writes Inputs past full scale |
 | `make datasheet` | writes the datasheet from a sign-off run's values (Datasheet); `make plots` and `make model-plots` redraw its plots |
 
 ## Layout of the repository
@@ -127,6 +127,6 @@ in signoff/pending.
 | flow/ | the conversion control's settings and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks for every figure; benches/lib holds the whole-converter wrapper and the measurements that several decks share; benches/model the model's benches |
 | signoff/ | the sign-off configurations, the locked limits and the open items (pending) |
-| scripts/ | the kit-rule check, the crossings runner, the results table writer, the datasheet writer and its plots |
+| scripts/ | the kit-rule check, the crossings runner, the results table writer, the over-range record's page writer, the datasheet writer and its plots |
 | tests/ | the RTL bench (tests/rtl), measurement tests (tests/bench), kit-rule tests (tests/kit_rules), planted faults (tests/faults), inputs written here (tests/cases) and taken from elsewhere (tests/fixtures) |
-| doc/ | datasheet, blocks, hand design, DAC, control, real-number model, layout, design review, design failures, range crossings |
+| doc/ | datasheet, blocks, hand design, DAC, control, real-number model, layout, design review, design failures, range crossings, inputs past full scale |
