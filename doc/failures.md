@@ -141,6 +141,18 @@ Each entry says what failed, why, and what fixed it.
   the bottom plates' 0.03 to 0.1 ns. Fix: the model takes that lag from TOPP's shift on the
   sampling deck's ramp (top_lag_ns, 1.59 ns at tt). With it the same 32 codes differ by at
   most 1 LSB. The lag is a fixed delay, so the converter's SNDR does not suffer from it.
+- **At ss_hot the model without its noise differed from the transistors in about half the
+  codes of a short sine** (make sine-transistor at ss_hot, each by 1 LSB, against about a fifth
+  at tt). The codes apart lay on the sine's steep parts: the model's sampling lag was short.
+  top_lag came from the top plate's shift while tracking, which leaves out the time the level
+  shifter and the top-plate reset take to open after TRST crosses at the logic's level, and that
+  time grows at the slow corners. Fix: benches/model/release.sp takes three samples as a
+  conversion does (TRST through the converter's level shifter, SMP half a clock later, the
+  plates driven to a code) and reads the sample's whole lag behind TRST from the tops, on a
+  ramp against two held inputs: 1.490 ns at tt and 3.514 ns at ss_hot. A first version that
+  read the tops while they followed one plate with SMP still high gave 0.14 and 0.06 ns less,
+  and left 10 and 6 of 32 codes apart. Now 5 of 32 codes differ at tt and 2 of 32 at ss_hot,
+  each by 1 LSB (Real-number model, section Sine on transistors).
 - **The ideal set gave 60.7 dB where 61.0 dB was expected** (model bench, after the sine's phase
   was tied to the sampling instants). With a sample exactly on the zero crossing the samples
   come in exact opposite pairs and the quantisation error does not spread evenly. Fix: the

@@ -120,23 +120,39 @@ the SNDR the model gives.
 ## Sine on transistors
 
 `make sine-transistor` converts a coherent sine of 32 conversions (15 periods, 0.9375 MHz,
--1 dBFS) on transistors at tt, after a warm-up conversion, and runs the model on the same 32
-samples with the parameters it measured in the same run. The model samples on CLK's rise
-itself, while the converter's TRST crosses VDD/2 0.21 ns later, so the model's sine is shifted
-by that lead. With only 32 samples, both SNDRs are coarse estimates.
+-1 dBFS) on transistors at tt and at ss_hot, the slow corner where the sample lags most, after a
+warm-up conversion, and runs the model on the same 32 samples with the parameters it measured in
+the same run: once as it is, and once without its noise (comparator noise and kT/C at zero), as
+the transistors are noiseless in a transient. The model samples on CLK's rise itself, while the
+converter's TRST crosses VDD/2 0.21 ns later, so the model's sine is shifted by that lead. With
+only 32 samples, the SNDRs are coarse estimates.
 
-| figure | transistors | model |
+| figure | tt | ss_hot |
 |---|---|---|
-| SNDR, 32 samples | 60.47 dB | 59.65 dB |
-| largest code difference | 1 LSB | |
-| codes that differ | 10 of 32 | |
+| SNDR on transistors, 32 samples | 60.39 dB | 63.64 dB |
+| SNDR of the model, 32 samples | 59.33 dB | 58.29 dB |
+| the sample's lag behind TRST_L (release_lag_ns) | 1.490 ns | 3.514 ns |
+| top_lag_ns | 1.414 ns | 3.361 ns |
+| codes that differ, the model as it is | 5 of 32 | 7 of 32 |
+| codes that differ, the model without its noise | 5 of 32 | 2 of 32 |
+| largest code difference, either | 1 LSB | 1 LSB |
 
-Run: `make sine-transistor` at commit ad6153c (benches/records.toml, bench sine_transistor, tt),
-about 35 minutes on one core. Every code that differs does so by one LSB. The model's noise
-draws (0.16 LSB rms at tt) would by themselves move about 4 of 32 codes. The rest would fit a
-timing difference of a few tenths of a nanosecond between TRST at the logic's level, which sets
-the lead, and the instant the reset switch opens, but that difference was not measured. The
-first run, before the top plate's lag was in the model, is in Design failures.
+Run: `make sine-transistor` at commit cd10507 (benches/records.toml, bench sine_transistor:
+`signoff sim benches/records.toml sine_transistor --corner tt -j 1 --samples 0`, and the same
+at ss_hot, one core each, about 30 minutes). The codes that still differ without the noise lie
+on the sine's steepest samples (over 0.55 of its largest slope), each by one LSB with the sign
+of the slope, as a further lag of about 0.1 ns on transistors would give (0.27 LSB at the
+sine's largest slope). The release deck does not see it, and its cause was not found.
+
+With the earlier measurements of the lag the same sine gave more differences. top_lag taken
+from the top plate's shift while tracking (1.59 ns at tt) left out the level shifter's and the
+reset switch's turn-off delay, which grow at the slow corners: without its noise the model
+differed from the transistors in about half the codes at ss_hot, each by 1 LSB, against about
+a fifth at tt. A first release deck that read the sample from the tops following one plate
+with SMP still high gave a lag of 1.351 ns at tt and 3.457 ns at ss_hot, and 10 and 6 of 32
+codes apart without the noise (at commit 748612e); taking the sample as a conversion does,
+SMP falling half a clock later and the plates driven to a code before the tops are read, adds
+0.14 and 0.06 ns (Design failures).
 
 ## Linearity
 
