@@ -143,8 +143,8 @@ Each entry says what failed, why, and what fixed it.
   most 1 LSB. The lag is a fixed delay, so the converter's SNDR does not suffer from it.
 - **At ss_hot the model without its noise differed from the transistors in about half the
   codes of a short sine** (make sine-transistor at ss_hot, each by 1 LSB, against about a fifth
-  at tt). The codes apart lay on the sine's steep parts: the model's sampling lag was short.
-  top_lag came from the top plate's shift while tracking, which leaves out the time the level
+  at tt). The term was the sampling lag. top_lag came from the top plate's shift while
+  tracking, which leaves out the time the level
   shifter and the top-plate reset take to open after TRST crosses at the logic's level, and that
   time grows at the slow corners. Fix: benches/model/release.sp takes three samples as a
   conversion does (TRST through the converter's level shifter, SMP half a clock later, the
