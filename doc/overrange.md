@@ -3,10 +3,10 @@
 The over-range record, outside CI: `make overrange` runs two benches of
 benches/overrange.toml at every corner on transistors (the comparator extracted, every
 other block its schematic), `signoff sim benches/overrange.toml overrange hold_leak
---corner CORNER -j 1 --samples 0`, and scripts/overrange.py writes this page from their
-logs.
+--corner tt,ss_cold,ss_hot,ff_hot -j 2 --samples 0` (or one corner at a time with
+`--corner CORNER -j 1`), and scripts/overrange.py writes this page from their logs.
 
-Made at commit c3cc020.
+Made at commit 69b680d.
 
 ## The whole converter
 
