@@ -88,7 +88,7 @@ failures, section Whole converter).
 | ss_hot | 0 | 0 | 0 | 105 | 0.122 |
 | ff_hot | 0 | 1 | 0 | 119 | 1.2 |
 
-From `make overrange` at commit c3cc020 (Inputs past full scale).
+From `make overrange` at commit 69b680d (Inputs past full scale).
 
 ## Electrical characteristics
 
