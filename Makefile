@@ -13,7 +13,7 @@ sim: cosim
 	@grep '^input' $(BUILD)/signoff/bansar.sim.convert/spec/convert/tt/run.log
 
 # what CI runs: every build and the project's own tests, then the three sign-offs
-test: cosim rtl-test bench-test kit-rules-test layout kit-rules array-units
+test: cosim rtl-test bench-test script-test kit-rules-test layout kit-rules array-units
 	@mkdir -p $(BUILD)
 	@echo "== signoff/pending: open items"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log; test $${PIPESTATUS[0]} -eq 0

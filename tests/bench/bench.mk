@@ -5,3 +5,9 @@ BUILD ?= build
 
 bench-test:
 	bash tests/bench/run.sh $(BUILD)
+
+# the array's unit count and the over-range page against known answers and bad inputs
+.PHONY: script-test
+
+script-test:
+	python3 tests/scripts/test_scripts.py
