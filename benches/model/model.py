@@ -288,9 +288,10 @@ def sine_sources(samples, cycles, dbfs, origin):
             % (amplitude, frequency, phase, -amplitude, frequency, phase))
 
 
-def transistor_deck(env, sources, count):
+def transistor_deck(env, sources, count, trtol):
     """The whole converter on transistors: a warm-up conversion after power-down release, then
-    count conversions, each printed with its code and sampling instant."""
+    count conversions, each printed with its code and sampling instant. trtol replaces the 1 that
+    XSPICE sets in a deck with A devices."""
     return """model bench inputs on transistors
 .include {header}
 .include {netlist}
@@ -309,6 +310,7 @@ VPD pd_src 0 pwl(0 {{vdd}} {{5n + 5*tclk + 0.5n}} {{vdd}} {{5n + 5*tclk + 0.6n}}
 .tran 100p {stop:.6e} 0 1n
 
 .control
+set xtrtol={trtol}
 run
 let vhalf = v(vdda)[0]/2
 let k = 1
@@ -330,12 +332,12 @@ quit 0
 .end
 """.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, tclk=TCLK,
            testbench=inlined("benches/lib/testbench.sp"), sources=sources, count=count,
-           stop=T_FIRST_SAMPLE + count * 13 * TCLK + 12 * TCLK)
+           trtol=trtol, stop=T_FIRST_SAMPLE + count * 13 * TCLK + 12 * TCLK)
 
 
-def transistor_codes(env, name, sources, count):
+def transistor_codes(env, name, sources, count, trtol=1):
     """Codes and sampling instants of conversions 1 to count."""
-    _, lines = run_deck(env, name, transistor_deck(env, sources, count))
+    _, lines = run_deck(env, name, transistor_deck(env, sources, count, trtol))
     results = {}
     for line in lines:
         match = re.match(r"^conversion (\d+) code (\d+) sampled (\S+)", line.strip())
@@ -451,7 +453,8 @@ def run_corner(env, parameters):
     # the transistors are noiseless in transient, so the model also runs once without its noise
     quiet_file = write_parameters(env, dict(parameters, noise_v=0.0, cs_f=0.0), "parameters_quiet.txt")
     quiet_codes = [int(r[1]) for r in run_model(env, image, quiet_file, "+dc=" + dc_file, "dc_quiet")]
-    transistor = [code for code, _ in transistor_codes(env, "convert_dc", dc_sources(inputs), len(inputs))]
+    # trtol 7, SPICE's own: this deck reads codes only (the transistors' sine keeps XSPICE's 1)
+    transistor = [code for code, _ in transistor_codes(env, "convert_dc", dc_sources(inputs), len(inputs), 7)]
     if not len(model_codes) == len(quiet_codes) == len(inputs):
         raise BenchError("the model gave %d and %d DC codes of %d" % (len(model_codes), len(quiet_codes), len(inputs)))
     for v, m, q, t in zip(inputs, model_codes, quiet_codes, transistor):
