@@ -75,9 +75,6 @@ VINN inn_src 0 pwl(0 {vcm - v0/2}
 .tran 100p {ts0 + 20*tconv + 12*tclk} 0 1n
 
 .control
-* trtol: XSPICE lowers it from 7 to 1 in a deck with A devices. 3 keeps every code and the
-* excursion's sampled peak within 0.05 mV at tt and ss_cold; 7 moves that peak by 0.07 mV.
-set xtrtol=3
 run
 let nconv = 21
 let vhalf = v(vdda)[0]/2
