@@ -8,8 +8,8 @@ P5) read the work for the drawn core, the model and the logic flow against the p
 stood when the whole converter first worked at every corner, and against the sign-off
 command's documentation. The fourth (Q1 to Q5) read the plan's second phase (the capacitor
 array drawn, CI's time and the foreground offset trim) against the signed-off design, the
-sign-off command's rules and the kit's model and generator files. Each finding held for the plan as written, and each was fixed in the
-plan before the work it concerns.
+sign-off command's rules and the kit's model and generator files. Each finding held for the
+plan as written, and each was fixed in the plan before the work it concerns.
 
 The last result of each test comes from the run named at the foot of the table. Figures are
 the worst over the corners, and the corner is named.
@@ -203,7 +203,8 @@ the worst over the corners, and the corner is named.
        lists name cdac_array and cdac_drive; the model's decks keep cdac.sp.
      - the faults msb_unit_missing (layout) and bridge_reset_phase (schematic), both aimed at
        sndr_dac; the model benches' decks
-     - @Q4@
+     - caught: sndr_dac falls to 33.3 dB with one MSB unit left out and to 30.8 dB with the
+       bridge reset on the wrong phase, against 54 dB
    * - Q5
      - Facing TopMetal1 of TOP and BR where the segments meet adds 2 to 3 fF in parallel with
        Cb, making the LSB segment 8 to 12 % heavy.
@@ -212,8 +213,13 @@ the worst over the corners, and the corner is named.
        measured on the extracted array.
      - the array's weight bench on its extracted netlist (the array's own sign-off) and
        dac_weights on the extracted arrays
-     - @Q5@
+     - met: an LSB unit weighs 1/32 of an MSB unit within 0.081 % (ff_hot); dnl_max 0.080 LSB
+       (ff_hot) on the extracted arrays
 
 Results: `signoff run signoff/bansar.toml` and `signoff run signoff/comparator.toml` at commit
 3ec26e7, with the comparator extracted and the other blocks as schematics with estimated wire
-loads. The crossings figure comes from the range crossings run (Range crossings).
+loads, for R1 to P5. The crossings figure comes from the range crossings run (Range crossings).
+Q4 and Q5 come from the three sign-offs at commit bca1f88 (signoff/bansar.toml,
+signoff/comparator.toml and signoff/cdac_array.toml, in CI on a clean clone), with the
+comparator and both capacitor arrays extracted. Q1 to Q3 concern the foreground offset trim,
+which is not built yet, and stand as owed.

@@ -327,11 +327,36 @@ On the extracted arrays at tt (layout at commit 9c9a176) `dac_weights` gives a l
 0.053 LSB and a mid-scale DNL of 0.015 LSB (0.209 LSB before), and `cdac_array_dnl` 0.050 to
 0.075 LSB over the corners, -0.047 LSB at mid-scale at tt (0.264 to 0.286 LSB before).
 
-## Not yet run
+## Schematic against extracted
 
-The array is drawn and extracted; the plate drivers, the resets and the sampling switches are
-still schematics.
+The figures that the array moves, first with the array as a schematic with estimated wire loads
+(`signoff run signoff/bansar.toml` at commit 3ec26e7) and then with both sides' arrays drawn and
+extracted (the same run at commit bca1f88, in CI on a clean clone). The comparator is extracted in
+both. Each is the row's worst figure over its corners or samples, with where it fell.
 
-Since the units were rearranged and Cb re-trimmed (commit 9c9a176), the macro's benches have run
-on the new array only as `dac_weights` (with its 30 samples) and `alpha` at tt; its other
-corners, the other benches and the macro's fault msb_unit_missing have not been run on it.
+| row | schematic, 3ec26e7 | extracted, bca1f88 | limit |
+|---|---|---|---|
+| alpha | 0.8904 (ss_hot) | 0.8958 (ss_hot) | at least 0.85 |
+| dnl_max | 0.044 LSB (ff_hot) | 0.080 LSB (ff_hot) | at most 1 LSB |
+| dnl_max_mismatch | 0.490 LSB (tt sample 5) | 0.482 LSB (tt sample 20) | at most 1 LSB |
+| seg_err_sigma | 0.066 LSB | 0.078 LSB | at most 0.25 LSB |
+| unit_weight_sigma | 0.156 % | 0.178 % | reported |
+| sndr | 59.45 dB (ss_hot) | 59.28 dB (ss_hot) | at least 54 dB |
+| sndr_mismatch | 59.06 dB (tt sample 15) | 58.68 dB (tt sample 3) | at least 54 dB |
+| sndr_dac | 61.09 dB | 61.07 dB | at least 54 dB |
+| node_excursion | 27.2 mV (ff_hot) | 37.1 mV (ff_hot) | at most 100 mV |
+| top_droop | 0.138 LSB (ff_hot) | 0.144 LSB (ff_hot) | at most 0.25 LSB |
+| model_match | 1 LSB (tt) | 1 LSB (tt, ss_hot, ff_hot) | at most 1 LSB |
+
+Not every difference is the array's. Between the two runs the DAC was split into its array,
+its drive and their parent, which renamed every unit, so the 30 mismatch samples draw other
+values for the same seeds (dnl_max_mismatch, seg_err_sigma, unit_weight_sigma, sndr_mismatch).
+The model's sampling lag is now measured on a conversion's own release (Real-number model), which
+moves sndr, sndr_mismatch and model_match as well; the two causes were not run apart. The
+convert bench now runs at a truncation-error tolerance of 3 in place of the 1 that XSPICE sets,
+which moves node_excursion at ff_hot from 36.68 to 37.11 mV with every code the same; the rest,
+27.2 to 36.7 mV, is the extracted array's. alpha rises because the drawn TOP carries less wire
+than the 15 fF estimate, and dnl_max rises because the drawn units' coupling to TOP is not quite
+the same a bit (Systematic DNL).
+
+The plate drivers, the resets and the sampling switches are still schematics (cdac_drive, tg).
