@@ -8,6 +8,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from made_at import made_at
+
 CONFIG = "benches/crossings.toml"
 OUT = Path("build/crossings")
 
@@ -92,14 +94,6 @@ def used_share(limit, worst):
     if words[:2] == ["at", "least"] and value > 0:
         return bound / value
     return None
-
-
-def made_at():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def table(output):

@@ -5,9 +5,10 @@ Usage: overrange.py PAGE OUT [OUT ...], each OUT a folder that `signoff sim
 benches/overrange.toml overrange hold_leak --out OUT` wrote; every corner must be in one of them.
 """
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from made_at import made_at
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 BENCHES = {
@@ -66,14 +67,6 @@ def collect(outs):
                 fail(f"{log} lists {len(conversions)} conversions, 18 expected")
             runs[bench, corner] = (figures, conversions)
     return runs
-
-
-def made_at():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def g(value):
