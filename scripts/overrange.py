@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from made_at import made_at
+from netlists import netlist_source
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 BENCHES = {
@@ -73,15 +74,15 @@ def g(value):
     return f"{value:.4g}"
 
 
-def page(runs):
+def page(runs, source):
     lines = [
         "# Inputs past full scale",
         "",
         "The over-range record, outside CI: `make overrange` runs two benches of",
-        "benches/overrange.toml at every corner on transistors (the comparator extracted, every",
-        "other block its schematic), `signoff sim benches/overrange.toml overrange hold_leak",
-        "--corner tt,ss_cold,ss_hot,ff_hot -j 2 --samples 0` (or one corner at a time with",
-        "`--corner CORNER -j 1`), and scripts/overrange.py writes this page from their logs.",
+        "benches/overrange.toml at every corner on transistors, `signoff sim benches/overrange.toml",
+        "overrange hold_leak --corner tt,ss_cold,ss_hot,ff_hot -j 2 --samples 0` (or one corner at",
+        "a time with `--corner CORNER -j 1`), and scripts/overrange.py writes this page from their",
+        f"logs. The netlists simulated: {source}.",
         "",
         f"Made at commit {made_at()}.",
         "",
@@ -137,7 +138,11 @@ def page(runs):
 def main(argv):
     if len(argv) < 3:
         sys.exit(__doc__)
-    text = page(collect([Path(a) for a in argv[2:]]))
+    outs = [Path(a) for a in argv[2:]]
+    sources = {netlist_source(out / "spec", "overrange") for out in outs} - {None}
+    if len(sources) != 1:
+        fail(f"the runs name {len(sources)} sets of netlists in their cells.spice, one expected")
+    text = page(collect(outs), sources.pop())
     Path(argv[1]).write_text(text)
     print(text, end="")
 

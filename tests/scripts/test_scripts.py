@@ -72,6 +72,7 @@ class CapUnits(unittest.TestCase):
 
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CELLS = "* The cells of bench overrange\n* comparator, extracted by Magic\n* cdac_array, extracted by Magic\n* bias\n"
 
 
 def overrange_log(error_at=None, garble=False):
@@ -107,6 +108,7 @@ class OverrangePage(unittest.TestCase):
                 log = out / "spec" / bench / corner / "run.log"
                 log.parent.mkdir(parents=True, exist_ok=True)
                 log.write_text(text)
+                (log.parent / "cells.spice").write_text(CELLS)
         return out
 
     def page(self, **kwargs):
@@ -122,6 +124,7 @@ class OverrangePage(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("| ff_hot | 1.32 | 0 | 1 | 0 | 1.21 | -0.0125 | 12.5 | -0.2 | 1.2 |", text)
         self.assertIn("| tt | 1.2 | 0 | 0 | 0 |", text)
+        self.assertIn("The netlists simulated: comparator, cdac_array extracted; bias schematic.", text)
         self.assertIn("- ff_hot, input 4 (past full scale): ideal 104, code 105", text)
         self.assertNotIn("- tt, input", text)
 
@@ -129,6 +132,15 @@ class OverrangePage(unittest.TestCase):
         result, _ = self.page(corners=CORNERS[:3])
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("ff_hot", result.stderr)
+
+    def test_no_netlist_record(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = self.make(folder)
+            for cells in out.glob("spec/*/*/cells.spice"):
+                cells.unlink()
+            result = run(OVERRANGE, Path(folder) / "page.md", out)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("cells.spice", result.stderr)
 
     def test_a_garbled_figure(self):
         result, _ = self.page(garble="ss_hot")
