@@ -124,7 +124,7 @@ class OverrangePage(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("| ff_hot | 1.32 | 0 | 1 | 0 | 1.21 | -0.0125 | 12.5 | -0.2 | 1.2 |", text)
         self.assertIn("| tt | 1.2 | 0 | 0 | 0 |", text)
-        self.assertIn("The netlists simulated: comparator, cdac_array extracted; bias schematic.", text)
+        self.assertIn("Netlists simulated: comparator, cdac_array extracted; bias schematic.", text)
         self.assertIn("- ff_hot, input 4 (past full scale): ideal 104, code 105", text)
         self.assertNotIn("- tt, input", text)
 
