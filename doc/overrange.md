@@ -1,12 +1,14 @@
 # Inputs past full scale
 
 The over-range record, outside CI: `make overrange` runs two benches of
-benches/overrange.toml at every corner on transistors (the comparator extracted, every
-other block its schematic), `signoff sim benches/overrange.toml overrange hold_leak
---corner tt,ss_cold,ss_hot,ff_hot -j 2 --samples 0` (or one corner at a time with
-`--corner CORNER -j 1`), and scripts/overrange.py writes this page from their logs.
+benches/overrange.toml at every corner on transistors, `signoff sim benches/overrange.toml
+overrange hold_leak --corner tt,ss_cold,ss_hot,ff_hot -j 2 --samples 0` (or one corner at
+a time with `--corner CORNER -j 1`), and scripts/overrange.py writes this page from their
+logs.
 
-Made at commit 69b680d.
+Netlists simulated: comparator, cdac_array extracted; lvlshift, bias, srlatch, cdac_drive, tg schematic.
+
+Made at commit 1e18e69.
 
 ## The whole converter
 
@@ -21,10 +23,10 @@ sampling instant.
 
 | corner | VDDA (V) | codes past full scale not clamped | conversion in progress, largest error (LSB) | conversion after, largest error (LSB) | TOP and bridge nodes, highest (V) | lowest (V) | past a rail (mV) | inputs, lowest (V) | highest (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 0 | 0 | 0 | 1.14 | -0.09955 | 99.55 | -0.1737 | 1.167 |
-| ss_cold | 1.08 | 0 | 0 | 0 | 1.151 | -0.06577 | 71.5 | -0.1447 | 1.143 |
-| ss_hot | 1.08 | 0 | 0 | 0 | 1.185 | -0.01936 | 105.3 | -0.1421 | 1.139 |
-| ff_hot | 1.32 | 0 | 1 | 0 | 1.133 | -0.1194 | 119.4 | -0.2004 | 1.197 |
+| tt | 1.2 | 0 | 0 | 0 | 1.144 | -0.1105 | 110.5 | -0.174 | 1.167 |
+| ss_cold | 1.08 | 0 | 0 | 0 | 1.155 | -0.07508 | 75.08 | -0.1448 | 1.143 |
+| ss_hot | 1.08 | 0 | 0 | 0 | 1.188 | -0.02523 | 107.8 | -0.1423 | 1.139 |
+| ff_hot | 1.32 | 0 | 1 | 0 | 1.137 | -0.1291 | 129.1 | -0.2012 | 1.198 |
 
 Conversions whose code is not the ideal one:
 
@@ -40,7 +42,7 @@ when DP9 falls).
 
 | corner | one LSB at the tops (mV) | shift, 10 % past (LSB) | shift, 20 % past (LSB) | TOPP's shift, 20 % past (mV) | TOPN's shift, 20 % past (mV) |
 |---|---|---|---|---|---|
-| tt | 1.773 | -0.008573 | -0.0595 | -0.1094 | -0.0039 |
-| ss_cold | 1.788 | 0 | -0.0002237 | -0.0006 | -0.0002 |
-| ss_hot | 1.782 | -0.02138 | -0.1216 | -0.2221 | -0.0055 |
-| ff_hot | 1.754 | -0.2389 | -1.202 | -2.161 | -0.0525 |
+| tt | 1.784 | -0.008633 | -0.05959 | -0.1099 | -0.0036 |
+| ss_cold | 1.797 | -5.564e-05 | -0.0003338 | -0.0006 | 0 |
+| ss_hot | 1.791 | -0.02143 | -0.1216 | -0.2234 | -0.0056 |
+| ff_hot | 1.766 | -0.2391 | -1.203 | -2.176 | -0.0507 |
