@@ -465,7 +465,8 @@ def markdown_tables(text):
 
 def over_range():
     """The datasheet's account of inputs past full scale, from the over-range record's page."""
-    text = read_text(OVERRANGE)
+    # the page names its own run, which need not be the sign-off run's commit
+    text = OVERRANGE.read_text()
     made = re.search(r"^Made at commit (\w+)( with uncommitted changes)?\.", text, re.M)
     if not made:
         fail(f"{OVERRANGE} does not name the commit that made it")

@@ -67,15 +67,15 @@ The input range is 2 VREF peak-to-peak differential, each side from 0 to VREF ab
 common mode of VREF/2, and every figure of this page holds within it. Inputs up to 20 %
 past full scale were converted on transistors at every corner, each followed by an
 ordinary input; at the pins, behind the benches' source resistance, a side went from
--0.2 to 1.2 V. Every input past full scale gave code 0 or 1023 at every corner: the code clamps. TOP and the bridge nodes went at most
-119 mV past VSS or VDDA (ff_hot). The conversion after an
+-0.201 to 1.2 V. Every input past full scale gave code 0 or 1023 at every corner: the code clamps. TOP and the bridge nodes went at most
+129 mV past VSS or VDDA (ff_hot). The conversion after an
 input past full scale is not affected.
 
 The conversion in progress when an input goes past full scale errs by up to 1 LSB (ff_hot). A side
 below VSS gives the NMOS of its off sampling switches, whose gates sit on VSS, a positive
 gate-source voltage, and each passes a current from its held bottom plate to the pin,
 which only the plate's driver holds. At 20 % past full scale the side past VREF moved
-its top by at most 0.0525 mV, against 2.16 mV for the side
+its top by at most 0.0507 mV, against 2.18 mV for the side
 below VSS. A held sample moves by 0.239 LSB at 10 % and 1.2 LSB
 at 20 % past full scale (ff_hot, every sampled plate on VREF, the worst case).
 Keep each input at or above VSS while a conversion that matters is in progress (Design
@@ -83,12 +83,12 @@ failures, section Whole converter).
 
 | corner | inputs past full scale not clamped | conversion in progress, largest error (LSB) | conversion after, largest error (LSB) | TOP and bridge nodes past a rail (mV) | held sample moved, 20 % past (LSB) |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 99.5 | 0.0595 |
-| ss_cold | 0 | 0 | 0 | 71.5 | 0.000224 |
-| ss_hot | 0 | 0 | 0 | 105 | 0.122 |
-| ff_hot | 0 | 1 | 0 | 119 | 1.2 |
+| tt | 0 | 0 | 0 | 110 | 0.0596 |
+| ss_cold | 0 | 0 | 0 | 75.1 | 0.000334 |
+| ss_hot | 0 | 0 | 0 | 108 | 0.122 |
+| ff_hot | 0 | 1 | 0 | 129 | 1.2 |
 
-From `make overrange` at commit 69b680d (Inputs past full scale).
+From `make overrange` at commit 1e18e69 (Inputs past full scale).
 
 ## Electrical characteristics
 
@@ -96,8 +96,8 @@ From `signoff run signoff/bansar.toml at bca1f88`.
 
 Typical is the tt corner. Min and max are over the corners (or mismatch samples) that the
 conditions column names. A limit marked "own" is the design's, not the specification's. The
-source column says what was simulated. The comparator is drawn, and its extracted netlist
-stands in every transistor bench. The other blocks are schematics with estimated wire loads. A
+source column says what was simulated. The comparator core and both capacitor arrays are drawn,
+and their extracted netlists stand in every transistor bench. The other blocks are schematics. A
 row of the model's bench comes from the real-number model, with its parameters measured at that
 corner. A row that reads "not measured" is an open item, given with its reason.
 
@@ -163,6 +163,13 @@ VREF/512 of differential input). The core measures 540 um2 (its bounding box).
 | How far TOP or a bridge node goes past VSS or VDDA over the conversions | 17.2 (ss_hot) | 20.2 | 37.1 (ff_hot) | mV | at most 100 (own) | all corners | comparator, cdac_array extracted; lvlshift, bias, srlatch, cdac_drive, tg schematic |
 | Segment-boundary error sigma over 30 fixed-seed mismatch samples | – | 0.0777 | – | LSB | at most 0.25 (own) | sigma of 30 mismatch samples, tt | comparator, cdac_array extracted; bias, srlatch, cdac_drive, tg schematic |
 | Sigma of one MSB unit's weight over 30 samples; 0.18 % by hand for the two sides | – | 0.178 | – | % | reported (own, stretch) | sigma of 30 mismatch samples, tt | comparator, cdac_array extracted; bias, srlatch, cdac_drive, tg schematic |
+
+Each side's capacitor array is drawn with its units in common centroid and a ring of dummies
+(DAC and sampling switches, section The drawn array). It measures 3,197 um2 a side, and its own
+sign-off (`signoff run signoff/cdac_array.toml` at bca1f88) gives a largest DNL of 0.075 LSB
+from the extracted array's weights and an LSB unit within 0.081 % of 1/32 of an MSB unit.
+
+![capacitor array of one side](cdac_array_layout.png)
 
 ### Conversion control
 
