@@ -165,8 +165,9 @@ Each entry says what failed, why, and what fixed it.
   plates driven to a code) and reads the sample's whole lag behind TRST from the tops, on a
   ramp against two held inputs: 1.490 ns at tt and 3.514 ns at ss_hot. A first version that
   read the tops while they followed one plate with SMP still high gave 0.14 and 0.06 ns less,
-  and left 10 and 6 of 32 codes apart. Now 5 of 32 codes differ at tt and 2 of 32 at ss_hot,
-  each by 1 LSB (Real-number model, section Sine on transistors).
+  and left 10 and 6 of 32 codes apart. With it 5 of 32 codes differed at tt and 2 of 32 at
+  ss_hot, each by 1 LSB; with the arrays drawn and extracted, 7 and 1 (Real-number model,
+  section Sine on transistors).
 - **The ideal set gave 60.7 dB where 61.0 dB was expected** (model bench, after the sine's phase
   was tied to the sampling instants). With a sample exactly on the zero crossing the samples
   come in exact opposite pairs and the quantisation error does not spread evenly. Fix: the

@@ -129,20 +129,23 @@ only 32 samples, the SNDRs are coarse estimates.
 
 | figure | tt | ss_hot |
 |---|---|---|
-| SNDR on transistors, 32 samples | 60.39 dB | 63.64 dB |
-| SNDR of the model, 32 samples | 59.33 dB | 58.29 dB |
-| the sample's lag behind TRST_L (release_lag_ns) | 1.490 ns | 3.514 ns |
-| top_lag_ns | 1.414 ns | 3.361 ns |
-| codes that differ, the model as it is | 5 of 32 | 7 of 32 |
-| codes that differ, the model without its noise | 5 of 32 | 2 of 32 |
+| SNDR on transistors, 32 samples | 61.49 dB | 65.79 dB |
+| SNDR of the model, 32 samples | 58.68 dB | 58.75 dB |
+| the sample's lag behind TRST_L (release_lag_ns) | 1.523 ns | 3.582 ns |
+| top_lag_ns | 1.447 ns | 3.428 ns |
+| codes that differ, the model as it is | 8 of 32 | 6 of 32 |
+| codes that differ, the model without its noise | 7 of 32 | 1 of 32 |
 | largest code difference, either | 1 LSB | 1 LSB |
 
-Run: `make sine-transistor` at commit cd10507 (benches/records.toml, bench sine_transistor:
-`signoff sim benches/records.toml sine_transistor --corner tt -j 1 --samples 0`, and the same
-at ss_hot, one core each, about 30 minutes). The codes that still differ without the noise lie
-on the sine's steepest samples (over 0.55 of its largest slope), each by one LSB with the sign
-of the slope, as a further lag of about 0.1 ns on transistors would give (0.27 LSB at the
-sine's largest slope). The release deck does not see it, and its cause was not found.
+Run: `make sine-transistor` at commit 74c2e34, with the comparator and both capacitor arrays
+extracted (benches/records.toml, bench sine_transistor: `signoff sim benches/records.toml
+sine_transistor --corner tt,ss_hot -j 2`, about 35 minutes). The same record at commit
+cd10507, with the arrays still schematics with estimated wire loads, gave 5 of 32 codes apart
+at tt and 2 of 32 at ss_hot without the noise (5 and 7 with it), and a lag of 1.490 and 3.514
+ns. Each code that still differs without the noise differs by one LSB. At cd10507 they lay on
+the sine's steepest samples with the sign of the slope, as a further lag of about 0.1 ns on
+transistors would give; at 74c2e34 at tt they do not all follow that pattern (code 134 of
+sample 27 is far from the steepest part), and their cause was not found.
 
 With the earlier measurements of the lag the same sine gave more differences. top_lag taken
 from the top plate's shift while tracking (1.59 ns at tt) left out the level shifter's and the
