@@ -172,6 +172,12 @@ def write_parameters(env, parameters, name="parameters.txt"):
     return path
 
 
+def write_quiet_parameters(env, parameters):
+    """The model without its noise (comparator noise and kT/C at zero), as the transistors are
+    noiseless in a transient."""
+    return write_parameters(env, dict(parameters, noise_v=0.0, cs_f=0.0), "parameters_quiet.txt")
+
+
 def build_model(env):
     image = os.path.join(env["SIGNOFF_DIR"], "tb_model.vvp")
     sources = [os.path.join(ROOT, p) for p in ("rtl/sar_ctrl.sv", "model/bansar_rnm.sv", "benches/model/tb_model.sv")]
@@ -446,8 +452,7 @@ def run_corner(env, parameters):
     with open(dc_file, "w") as f:
         f.writelines("%.9f\n" % v for v in inputs)
     model_codes = [int(r[1]) for r in run_model(env, image, parameter_file, "+dc=" + dc_file, "dc")]
-    # the transistors are noiseless in transient, so the model also runs once without its noise
-    quiet_file = write_parameters(env, dict(parameters, noise_v=0.0, cs_f=0.0), "parameters_quiet.txt")
+    quiet_file = write_quiet_parameters(env, parameters)
     quiet_codes = [int(r[1]) for r in run_model(env, image, quiet_file, "+dc=" + dc_file, "dc_quiet")]
     # trtol 7, SPICE's own: this deck reads codes only (the transistors' sine keeps XSPICE's 1)
     transistor = [code for code, _ in transistor_codes(env, "convert_dc", dc_sources(inputs), len(inputs), 7)]
@@ -541,8 +546,7 @@ def run_sine_transistor(env, parameters):
     lead = sum(t - (origin + k * 13 * TCLK) for k, (_, t) in enumerate(results)) / samples
     mode = "+sine=%d,%d,%g +sine_lead_ns=%.4f" % (samples, cycles, SINE_DBFS, lead * 1e9)
     model = [int(r[0]) for r in run_model(env, image, parameter_file, mode, "sine32")]
-    # the transistors are noiseless in transient, so the model also runs without its noise
-    quiet_file = write_parameters(env, dict(parameters, noise_v=0.0, cs_f=0.0), "parameters_quiet.txt")
+    quiet_file = write_quiet_parameters(env, parameters)
     quiet = [int(r[0]) for r in run_model(env, image, quiet_file, mode, "sine32_quiet")]
     if not len(model) == len(quiet) == samples:
         raise BenchError("the model gave %d and %d sine codes of %d" % (len(model), len(quiet), samples))
