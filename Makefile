@@ -7,8 +7,9 @@ CONFIG := signoff/bansar.toml
 
 all: cosim
 
-# the main job: DC inputs converted on transistors at typical
-sim: cosim
+# the main job: DC inputs converted on transistors at typical, on the drawn blocks' extracted
+# netlists, so the layouts are built first
+sim: cosim layout
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^input' $(BUILD)/signoff/bansar.sim.convert/spec/convert/tt/run.log
 

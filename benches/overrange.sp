@@ -25,6 +25,7 @@ overrange: the whole converter on inputs up to 20 % past full scale, transistors
 VVDD vdd_l 0 {vddl}
 VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p {tclk/2 - 100p} {tclk})
 VPD pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
+VCAL cal_src 0 {0 + 0}
 
 * differential input about the 0.5 V common mode; input k holds from ts(k-1) + tconv/2
 .param vcm = {0.5 + 0}

@@ -17,6 +17,7 @@ power: active power of the converter, VDDA plus VREF, on a -1 dBFS sine near 0.9
 VVDD vdd_l 0 {vddl}
 VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p {tclk/2 - 100p} {tclk})
 VPD pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
+VCAL cal_src 0 {0 + 0}
 VINP inp_src 0 sin({vcm} {amp} {fin})
 VINN inn_src 0 sin({vcm} {-amp} {fin})
 

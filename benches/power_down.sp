@@ -18,6 +18,7 @@ VVDD vdd_l 0 pwl(0 {vddl} 4u {vddl} 4.01u {1.08 + 0})
 VCLK1 clk_src clk_mid pulse(0 {vdd} 5n 100p 100p {tclk/2 - 100p} {tclk} 52)
 VCLK2 clk_mid 0 pulse(0 {vdd} 4.1u 100p 100p {tclk/2 - 100p} {tclk})
 VPD pd_src 0 {vdd}
+VCAL cal_src 0 {0 + 0}
 VINP inp_src 0 {vcm + 0.2}
 VINN inn_src 0 {vcm - 0.2}
 

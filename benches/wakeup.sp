@@ -16,6 +16,7 @@ wakeup: power-down release to the first conversion within 2 LSB of its settled c
 VVDD vdd_l 0 {vddl}
 VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p {tclk/2 - 100p} {tclk})
 VPD pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
+VCAL cal_src 0 {0 + 0}
 VINP inp_src 0 {vcm + vd/2}
 VINN inn_src 0 {vcm - vd/2}
 

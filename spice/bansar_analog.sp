@@ -7,6 +7,7 @@
 + PDI_L TRST_L SMP_L CLKC_L
 + DP9_L DP8_L DP7_L DP6_L DP5_L DP4_L DP3_L DP2_L DP1_L DP0_L
 + DN9_L DN8_L DN7_L DN6_L DN5_L DN4_L DN3_L DN2_L DN1_L DN0_L
++ TRIM6_L TRIM5_L TRIM4_L TRIM3_L TRIM2_L TRIM1_L TRIM0_L
 + COMP_L
 
 * phase level shifters
@@ -39,6 +40,15 @@ XLDN2 DN2_L DN2 VDD VDDA_LS VSS lvlshift
 XLDN1 DN1_L DN1 VDD VDDA_LS VSS lvlshift
 XLDN0 DN0_L DN0 VDD VDDA_LS VSS lvlshift
 
+* offset trim bits
+XLT6 TRIM6_L TRIM6 VDD VDDA_LS VSS lvlshift
+XLT5 TRIM5_L TRIM5 VDD VDDA_LS VSS lvlshift
+XLT4 TRIM4_L TRIM4 VDD VDDA_LS VSS lvlshift
+XLT3 TRIM3_L TRIM3 VDD VDDA_LS VSS lvlshift
+XLT2 TRIM2_L TRIM2 VDD VDDA_LS VSS lvlshift
+XLT1 TRIM1_L TRIM1 VDD VDDA_LS VSS lvlshift
+XLT0 TRIM0_L TRIM0 VDD VDDA_LS VSS lvlshift
+
 * bias and common mode
 XBIAS IREF PDI VBN VCMT VDDA_BIAS VSS bias
 
@@ -47,7 +57,7 @@ XDACP TOPP INP VCMT SMP TRST DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 VREF VDDA_D
 XDACN TOPN INN VCMT SMP TRST DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VREF VDDA_DAC VSS cdac
 
 * comparator and decision hold
-XCMP TOPP TOPN CLKC OUTP OUTN VBN PDI VDDA_CMP VSS comparator
+XCMP TOPP TOPN CLKC OUTP OUTN VBN PDI TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA_CMP VSS comparator
 XHOLD OUTP OUTN COMP COMPB VDDA_CMP VSS srlatch
 
 * decision back to the logic level

@@ -1,5 +1,6 @@
 * testbench: supplies, reference, ammeters and loads around the whole converter. A bench that
-* includes it drives the nodes clk_src, pd_src, inp_src and inn_src, and reads dout9..dout0, drdy.
+* includes it drives the nodes clk_src, pd_src, cal_src, inp_src and inn_src, and reads dout9..dout0,
+* drdy. RSTN is held low for the first 2 ns, the power-up sequence with PD high.
 .include benches/lib/converter.sp
 
 * supplies: one VDDA source, a zero-volt ammeter for each block's pin
@@ -23,10 +24,15 @@ RCLK clk_src clk 50
 CCLK clk 0 20f
 RPD pd_src pd 50
 CPD pd 0 20f
+VRSTN rstn_src 0 pwl(0 0 2n 0 2.1n {vddl})
+RRSTN rstn_src rstn 50
+CRSTN rstn 0 20f
+RCAL cal_src cal 50
+CCAL cal 0 20f
 RINP inp_src inp 100
 RINN inn_src inn 100
 
-XDUT clk pd inp inn vref iref vdda_bias vdda_cmp vdda_dac vdda_ls vdd_l 0
+XDUT clk pd rstn cal inp inn vref iref vdda_bias vdda_cmp vdda_dac vdda_ls vdd_l 0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy converter
 
 * outputs: the next logic's input pins

@@ -20,6 +20,9 @@ SINE_DBFS = -1.0
 # opposite pairs and the ideal quantiser's error is no longer spread evenly (60.7 dB against
 # about 61.1 dB with the ideal set)
 SINE_LEAD_NS = 100.0
+TRIM_BITS = 7
+# figures the bench keeps that are no parameter of the model
+BENCH_ONLY = {"dac_mid_term_v"}
 # overdrives of comp_delay's figures, V
 DELAY_FIGURES = [(1e-4, "delay_0p1mv_ns"), (1e-3, "delay_ns"), (1e-2, "delay_10mv_ns"), (1e-1, "delay_100mv_ns")]
 
@@ -103,14 +106,21 @@ def measure_comparator(env, parameters, delay=True):
             parameters["delay_ns_%d" % i] = value
     figures, _ = run_deck(env, "comp_offset", block_deck(env, "comp_offset"))
     parameters["offset_v"] = need(figures, ["offset_mv"], "comp_offset")[0] * 1e-3
+    figures, _ = run_deck(env, "trim", block_deck(env, "trim"))
+    weights = need(figures, ["trim_w%d_mv" % k for k in range(TRIM_BITS)], "trim")
+    for k, w in enumerate(weights):
+        parameters["trim_w%d_v" % k] = w * 1e-3
     figures, _ = run_deck(env, "comp_noise", block_deck(env, "comp_noise"))
     parameters["noise_v"] = need(figures, ["vn_mv"], "comp_noise")[0] * 1e-3
 
 
 def measure_dac(env, parameters):
     figures, _ = run_deck(env, "dac_weights", block_deck(env, "dac_weights"))
-    names = ["w%d_lsb" % k for k in range(10)] + ["lsb_mv", "top_511_mv", "top_767_mv"]
+    names = ["w%d_lsb" % k for k in range(10)] + ["lsb_mv", "top_511_mv", "top_767_mv", "dnl_mid_lsb"]
     values = need(figures, names, "dac_weights")
+    # half the mid-scale DNL moves the 511/512 transition, which the calibration cannot see
+    # (design review Q2); at the input, in V
+    parameters["dac_mid_term_v"] = 0.5 * values[13] * 2 * float(env["SIGNOFF_VREF"]) / 1024
     lsb = values[10] * 1e-3
     weights = [w * lsb for w in values[:10]]
     for k, w in enumerate(weights):
@@ -167,7 +177,7 @@ def measure_bias(env, parameters):
 def write_parameters(env, parameters, name="parameters.txt"):
     path = os.path.join(env["SIGNOFF_DIR"], name)
     with open(path, "w") as f:
-        for key in sorted(parameters):
+        for key in sorted(k for k in parameters if k not in BENCH_ONLY):
             f.write("%s %.9g\n" % (key, parameters[key]))
     return path
 
@@ -201,6 +211,34 @@ def run_model(env, image, parameter_file, mode, tag):
     with open(codes) as f:
         rows = [line.split() for line in f if line.strip()]
     return rows
+
+
+def model_calibration(env, image, parameter_file):
+    """A wake with CAL high after RSTN: the trim code the model's control keeps, the cycles to
+    the first DRDY, and the comparator's offset left after the calibration."""
+    log = os.path.join(env["SIGNOFF_DIR"], "model_cal.log")
+    command = ["vvp", "-n", image, "+cal", "+bansar_params=" + parameter_file]
+    with open(log, "w") as f:
+        status = subprocess.call(command, stdout=f, stderr=subprocess.STDOUT, timeout=600)
+    if status != 0:
+        raise BenchError("the model's calibration failed, see %s" % log)
+    figures = {}
+    with open(log) as f:
+        for line in f:
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return need(figures, ["cal_code", "cal_cycles", "cal_residual_mv"], "the model's calibration")
+
+
+def calibration_figures(env, image, parameter_file, parameters):
+    code, cycles, residual = model_calibration(env, image, parameter_file)
+    report("cal_code", code)
+    report("cal_cycles", cycles)
+    report("cal_residual_mv", abs(residual))
+    report("cal_residual_signed_mv", residual)
+    report("dac_mid_term_mv", parameters["dac_mid_term_v"] * 1e3)
+    report("trim_step_mv", parameters["trim_w0_v"] * 1e3)
 
 
 def spectrum(codes, cycles):
@@ -304,6 +342,7 @@ def transistor_deck(env, sources, count, trtol):
 VVDD vdd_l 0 {{vddl}}
 VCLK clk_src 0 pulse(0 {{vdd}} 5n 100p 100p {{tclk/2 - 100p}} {{tclk}})
 VPD pd_src 0 pwl(0 {{vdd}} {{5n + 5*tclk + 0.5n}} {{vdd}} {{5n + 5*tclk + 0.6n}} 0)
+VCAL cal_src 0 {{0 + 0}}
 {sources}
 
 .save v(vdda) v(inp) v(inn) v(xdut.trst_l) v(drdy)
@@ -463,6 +502,7 @@ def run_corner(env, parameters):
 
     pieces, total, predicted = budget(parameters)
     sine_figures(sine)
+    calibration_figures(env, image, parameter_file, parameters)
     report("code_error_lsb", max(abs(m - t) for m, t in zip(model_codes, transistor)))
     report("code_error_quiet_lsb", max(abs(q - t) for q, t in zip(quiet_codes, transistor)))
     for name, value in pieces.items():
@@ -483,6 +523,7 @@ def run_sample(env, parameters):
     parameter_file = measure_all(env, parameters)
     image = build_model(env)
     sine_figures(model_sine(env, image, parameter_file, "sine"))
+    calibration_figures(env, image, parameter_file, parameters)
     report("offset_mv", parameters["offset_v"] * 1e3)
     report("noise_mv", parameters["noise_v"] * 1e3)
 
