@@ -1,6 +1,7 @@
 cosim smoke: sar_ctrl in Icarus through d_cosim, two conversions at 26 MHz
 * Needs `make cosim`. COMP is a stand-in pulse pattern: it changes 3 ns after each CLKC rise
 * of the first conversion and alternates, so bit 9 is cleared, bit 8 kept, and so on: 341.
+* RSTN sets the kept trim to mid-code, and with CAL low TRIM shows 64 once PD is released.
 
 .include benches/lib/sar_ctrl_cosim.sp
 
@@ -13,12 +14,18 @@ VCLK clk_src 0 pulse(0 {vdd} 10n 80p 80p {tclk/2 - 80p} {tclk})
 RCLK clk_src clk 100
 VPD pd_src 0 pwl(0 {vdd} 200n {vdd} 200.08n 0)
 RPD pd_src pd 100
+* RSTN low for 50 ns, then high; CAL low
+VRSTN rstn_src 0 pwl(0 0 50n 0 50.08n {vdd})
+RRSTN rstn_src rstn 100
+VCAL cal_src 0 {0 + 0}
+RCAL cal_src cal 100
 VCOMP comp_src 0 pulse(0 {vdd} {10n + 15*tclk + 3n} 80p 80p {tclk - 80p} {2*tclk})
 RCOMP comp_src comp 100
 
-XCTRL clk pd comp pdi trst smp clkc
+XCTRL clk pd comp rstn cal pdi trst smp clkc
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + drdy vdd 0 sar_ctrl_cosim
 
@@ -47,6 +54,13 @@ CL_dn3 dn3 0 3f
 CL_dn2 dn2 0 3f
 CL_dn1 dn1 0 3f
 CL_dn0 dn0 0 3f
+CL_trim6 trim6 0 3f
+CL_trim5 trim5 0 3f
+CL_trim4 trim4 0 3f
+CL_trim3 trim3 0 3f
+CL_trim2 trim2 0 3f
+CL_trim1 trim1 0 3f
+CL_trim0 trim0 0 3f
 CL_dout9 dout9 0 3f
 CL_dout8 dout8 0 3f
 CL_dout7 dout7 0 3f
@@ -65,8 +79,13 @@ Bcode code 0 v = 512*u(v(dout9) - {vdd/2}) + 256*u(v(dout8) - {vdd/2}) + 128*u(v
 + + 8*u(v(dout3) - {vdd/2}) + 4*u(v(dout2) - {vdd/2}) + 2*u(v(dout1) - {vdd/2})
 + + 1*u(v(dout0) - {vdd/2})
 
+* TRIM read as a number
+Btrim trim 0 v = 64*u(v(trim6) - {vdd/2}) + 32*u(v(trim5) - {vdd/2}) + 16*u(v(trim4) - {vdd/2})
++ + 8*u(v(trim3) - {vdd/2}) + 4*u(v(trim2) - {vdd/2}) + 2*u(v(trim1) - {vdd/2})
++ + 1*u(v(trim0) - {vdd/2})
+
 .control
-save v(vdd) v(pdi) v(trst) v(drdy) v(code)
+save v(vdd) v(pdi) v(trst) v(drdy) v(code) v(trim)
 tran 50p 1.55u
 
 let vhalf = v(vdd)[0] / 2
@@ -109,6 +128,23 @@ let code = floor(code_level + 0.5)
 echo "smoke_code = $&code"
 if code <> 341
   echo "ERROR: smoke_code should be 341"
+  let errors = errors + 1
+end
+
+* TRIM: 0 in power-down at time zero, mid-code at the first DRDY
+let trim_start = -1
+let trim_level = -1
+meas tran trim_start find v(trim) at=10p
+meas tran trim_level find v(trim) at=$&t_drdy
+let trim_code = floor(trim_level + 0.5)
+let trim_zero = floor(trim_start + 0.5)
+echo "smoke_trim = $&trim_code"
+if trim_zero <> 0
+  echo "ERROR: TRIM not 0 at time zero"
+  let errors = errors + 1
+end
+if trim_code <> 64
+  echo "ERROR: smoke_trim should be 64"
   let errors = errors + 1
 end
 

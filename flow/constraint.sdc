@@ -27,26 +27,51 @@ create_generated_clock -name CLKC -source $gate_out -master_clock CLKC_GATE -div
 
 # OpenSTA infers no gating check on this gate. converting rises at a CLK fall, and must reach
 # the gate after that fall does, or CLKC glitches high and the comparator takes a false
-# decision. The check compares both on one edge (multicycle -1 for hold). Its edges are those
-# of synthesis's NOR of ~CLK, ~converting and PDI. PDI's input is left out: PDI changes only
-# while it holds converting low.
-if {![string match "sg13g2_nor3_*" [get_property $gate ref_name]]} {
-    error "CLKC gate: [get_property $gate ref_name] in place of a NOR3"
+# decision. The check compares both on one edge (multicycle -1 for hold). Synthesis makes the
+# gate a NOR3 of ~CLK, ~converting and PDI or an AND3 of CLK, converting and ~PDI, so each input
+# is traced back over buffers and inverters, and the check's edges follow the inversions met.
+# PDI's input is left out: PDI changes only while it holds converting low.
+proc traced_source {pin} {
+    # driver pin and the number of inversions between it and pin
+    set inversions 0
+    while {1} {
+        set driver [get_pins -of_objects [get_nets -of_objects $pin] -filter "direction == output"]
+        if {[llength $driver] != 1} { return [list {} 0] }
+        set cell [get_cells -of_objects $driver]
+        set ref [get_property $cell ref_name]
+        if {[string match "sg13g2_inv_*" $ref]} {
+            incr inversions
+        } elseif {![string match "sg13g2_buf_*" $ref]} {
+            if {[get_property $driver lib_pin_name] eq "Q_N"} { incr inversions }
+            return [list $driver $inversions]
+        }
+        set pin [get_pins -of_objects $cell -filter "direction == input"]
+    }
 }
+set gate_ref [get_property $gate ref_name]
+if {![string match "sg13g2_nor3_*" $gate_ref] && ![string match "sg13g2_and3_*" $gate_ref]} {
+    error "CLKC gate: $gate_ref in place of a NOR3 or an AND3"
+}
+set enable_flop [get_cells -of_objects \
+    [get_pins -of_objects [get_nets converting] -filter "direction == output"]]
 set gate_clock {}
 set gate_enable {}
 foreach pin [get_pins -of_objects $gate -filter "direction == input"] {
+    lassign [traced_source $pin] driver inversions
     if {[sta::is_clock $pin]} {
         lappend gate_clock $pin
-    } elseif {[get_full_name [get_nets -of_objects $pin]] ne "PDI"} {
+        set clock_edge [expr {$inversions % 2 ? "rise" : "fall"}]
+    } elseif {$driver ne {} && [get_full_name [get_cells -of_objects $driver]] eq \
+              [get_full_name $enable_flop]} {
         lappend gate_enable $pin
+        set enable_edge [expr {$inversions % 2 ? "fall" : "rise"}]
     }
 }
 if {[llength $gate_clock] != 1 || [llength $gate_enable] != 1} {
-    error "CLKC gate: expected one clock input and one enable besides PDI"
+    error "CLKC gate: expected one clock input and one input from converting"
 }
 # converting after CLK's fall
-set_data_check -rise_from $gate_clock -fall_to $gate_enable -hold 0
+set_data_check -${clock_edge}_from $gate_clock -${enable_edge}_to $gate_enable -hold 0
 set_multicycle_path -hold -1 -through $gate_enable
 
 # 5 % derate, cells and nets
@@ -54,7 +79,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # drivers
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK PD}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK PD RSTN CAL}]
 # the level shifter's output inverter, 1.0/0.5 um, about an inv_1
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports COMP]
 
@@ -73,8 +98,19 @@ set_input_delay -clock CLKC -min 0.86 [get_ports COMP]
 set_input_delay -clock CLK 0 [get_ports PD]
 set_false_path -from [get_ports PD]
 
-# control phases to the level shifters
-set phases [get_ports {PDI TRST SMP DP[*] DN[*]}]
+# RSTN is asynchronous as PD is: it acts with PD on the synchroniser and the registers, and
+# alone clears the kept trim; its release reaches the registers only through the synchroniser.
+set_input_delay -clock CLK 0 [get_ports RSTN]
+set_false_path -from [get_ports RSTN]
+
+# CAL is taken at the CLK rise on which PDI falls and is otherwise held (Conversion control,
+# section Calibration). Timed from a chip register on CLK, with the quarter period of the
+# results' budget for the chip's wiring.
+set_input_delay -clock CLK -max 9.6 [get_ports CAL]
+set_input_delay -clock CLK -min 0 [get_ports CAL]
+
+# control phases and the trim to the level shifters
+set phases [get_ports {PDI TRST SMP DP[*] DN[*] TRIM[*]}]
 # shifter input, 2 fF, and about 100 um of wire
 set_load 0.015 $phases
 # The DAC settles to 0.25 LSB in 8.6 ns at ss_cold (alpha, settle_ns), timed from the CLK edge

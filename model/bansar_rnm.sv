@@ -5,7 +5,9 @@
 // at the TRST fall with the switch's tracking lag and kT/C noise, each trial compares the DAC's
 // measured bit weights against it at the comparator's input with offset, noise and a decision
 // delay that grows as the overdrive shrinks, and the comparator decides nothing until the bias
-// has settled after power-down. Every figure comes from a parameter file (+bansar_params=FILE,
+// has settled after power-down. The offset trim shifts the comparator's offset by its bit
+// weights from mid-code, and while TRST holds the tops on VCMT the comparator sees no input
+// difference, as in the calibration. Every figure comes from a parameter file (+bansar_params=FILE,
 // lines of "name value") written by a bench that measured the blocks at one corner; without
 // one the model runs its ideal set and says so.
 
@@ -17,6 +19,8 @@ module bansar_rnm #(
     input  real        VREF,
     input  logic       CLK,
     input  logic       PD,
+    input  logic       RSTN,
+    input  logic       CAL,
     output logic [9:0] DOUT,
     output logic       DRDY
 );
@@ -29,17 +33,21 @@ module bansar_rnm #(
   // control
   logic PDI, TRST, SMP, CLKC, COMP;
   logic [9:0] DP, DN;
+  logic [6:0] TRIM;
 
   sar_ctrl #(.NWAIT(NWAIT)) control (
       .CLK (CLK),
       .PD  (PD),
       .COMP(COMP),
+      .RSTN(RSTN),
+      .CAL (CAL),
       .PDI (PDI),
       .TRST(TRST),
       .SMP (SMP),
       .CLKC(CLKC),
       .DP  (DP),
       .DN  (DN),
+      .TRIM(TRIM),
       .DOUT(DOUT),
       .DRDY(DRDY)
   );
@@ -49,7 +57,8 @@ module bansar_rnm #(
   real gain = 1.0;  // comparator input difference per sampled input difference
   real weight[10];  // bit weights at the comparator's input, V
   real top_zero;  // comparator input difference at code 0 and zero input, V
-  real offset = 0.0;  // comparator offset, V
+  real offset = 0.0;  // comparator offset at trim mid-code 64, V
+  real trim_weight[7];  // input-referred shift when trim bit k goes 0 to 1, V, toward COMP = 1
   real noise = 0.0;  // comparator input noise, V rms
   real delay_overdrive[MAX_POINTS];  // V, rising
   real delay_time[MAX_POINTS];  // ns
@@ -63,9 +72,10 @@ module bansar_rnm #(
   real top_lag = 0.0;  // ns, sampling lag from the top plate's reset
   int  seed = 1;
 
-  // names: the required scalars and weights first, then table points
+  // names: the required scalars and weights first, then table points, then the trim weights
   localparam int REQUIRED = 20;
-  localparam int PARAMETER_NAMES = REQUIRED + 4 * MAX_POINTS;
+  localparam int TRIM_NAMES = REQUIRED + 4 * MAX_POINTS;
+  localparam int PARAMETER_NAMES = TRIM_NAMES + 7;
   string names[PARAMETER_NAMES];
 
   initial begin
@@ -86,10 +96,16 @@ module bansar_rnm #(
       names[REQUIRED+2*MAX_POINTS+i] = $sformatf("track_level_v_%0d", i);
       names[REQUIRED+3*MAX_POINTS+i] = $sformatf("track_tau_ns_%0d", i);
     end
+    for (int k = 0; k < 7; k++) names[TRIM_NAMES+k] = $sformatf("trim_w%0d_v", k);
   end
 
   function automatic real ideal_weight(input int k);
     return 1.0 * (2.0 ** k) / 512.0;
+  endfunction
+
+  // 0.2 mV a step
+  function automatic real ideal_trim_weight(input int k);
+    return 0.2e-3 * (2.0 ** k);
   endfunction
 
   task automatic read_parameters(input string path);
@@ -131,6 +147,7 @@ module bansar_rnm #(
     else if (idx == 8) seed = int'(value);
     else if (idx == 9) top_lag = value;
     else if (idx < REQUIRED) weight[idx-10] = value;
+    else if (idx >= TRIM_NAMES) trim_weight[idx-TRIM_NAMES] = value;
     else begin
       point = (idx - REQUIRED) % MAX_POINTS;
       case ((idx - REQUIRED) / MAX_POINTS)
@@ -146,11 +163,13 @@ module bansar_rnm #(
   endfunction
 
   string parameter_file;
+  event  parameters_set;
 
   initial begin
     real sum;
     #0;
     for (int k = 0; k < 10; k++) weight[k] = ideal_weight(k);
+    for (int k = 0; k < 7; k++) trim_weight[k] = ideal_trim_weight(k);
     sum = 0.0;
     for (int k = 0; k < 10; k++) sum += weight[k];
     top_zero = -0.5 * sum;
@@ -160,6 +179,7 @@ module bansar_rnm #(
     end else
       $display("bansar_rnm: ideal parameter set (no offset, noise, delay or tracking error, binary weights, no settling time)");
     void'($value$plusargs("bansar_seed=%d", seed));
+    -> parameters_set;
   end
 
   // seeded standard normal draw (Box-Muller)
@@ -250,8 +270,21 @@ module bansar_rnm #(
 
   always @(negedge PDI) bias_ready = $realtime + bias_settle;
 
+  // trim: t(c) is the sum of the weights of c's set bits, and the offset was measured at 64
+  real comparator_offset = 0.0;  // effective offset with the trim in force, V
+
+  function automatic real trim_shift(input logic [6:0] code);
+    real t = 0.0;
+    for (int k = 0; k < 7; k++) if (code[k]) t += trim_weight[k];
+    return t;
+  endfunction
+
+  always @(TRIM or parameters_set)
+    comparator_offset = offset - (trim_shift(TRIM) - trim_shift(7'd64));
+
   // comparator and its decision latch: COMP takes the decision after its delay, unless CLKC
-  // falls first, in which case the latch resets undecided and COMP keeps its value
+  // falls first, in which case the latch resets undecided and COMP keeps its value. With TRST
+  // high both tops sit on VCMT, and the comparator sees its offset, trim and noise alone.
   real level, overdrive, wait_ns;
 
   function automatic real trial_level(input logic [9:0] code);
@@ -263,7 +296,8 @@ module bansar_rnm #(
   initial COMP = 1'b0;
 
   always @(posedge CLKC) begin : decide
-    level = trial_level(DP) - gain * sampled - offset + noise * normal();
+    if (TRST) level = -comparator_offset + noise * normal();
+    else level = trial_level(DP) - gain * sampled - comparator_offset + noise * normal();
     overdrive = (level < 0.0) ? -level : level;
     wait_ns = decision_delay(overdrive);
     if ($realtime >= bias_ready && wait_ns < 1e6) begin

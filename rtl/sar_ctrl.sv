@@ -5,20 +5,27 @@
 // instant), and bits 9 to 0 are decided at the falls of cycles 3 to 12 from COMP, which holds
 // the decision the comparator took at the rise of CLKC. PD forces the power-down state at once,
 // with or without a clock; after its release through a two-flop synchroniser the control tracks
-// for NWAIT cycles while the bias settles, then converts.
+// for NWAIT cycles while the bias settles, then converts. RSTN does what PD does and also sets
+// the kept trim to mid-code. A release that finds CAL high first calibrates the comparator's
+// offset trim: with the tops on VCMT it searches TRIM MSB first, each trial decided by the
+// majority of NCAL decisions, and keeps the result once the last trial is decided.
 
 module sar_ctrl #(
-    parameter int NWAIT = 8
+    parameter int NWAIT = 8,
+    parameter int NCAL  = 16
 ) (
     input  logic       CLK,
     input  logic       PD,
     input  logic       COMP,
+    input  logic       RSTN,
+    input  logic       CAL,
     output logic       PDI,
     output logic       TRST,
     output logic       SMP,
     output logic       CLKC,
     output logic [9:0] DP,
     output logic [9:0] DN,
+    output logic [6:0] TRIM,
     output logic [9:0] DOUT,
     output logic       DRDY
 );
@@ -26,28 +33,47 @@ module sar_ctrl #(
   localparam logic [3:0] LAST = 4'd12;
   localparam logic [9:0] MSB_PLATES = 10'b11_1110_0000;
   localparam logic [3:0] WAIT_END = 4'(NWAIT - 1);
+  localparam logic [6:0] MID_TRIM = 7'd64;
+  localparam int VOTE_BITS = (NCAL > 1) ? $clog2(NCAL) : 1;
+  localparam int TALLY_BITS = $clog2(NCAL + 1);
+  localparam logic [VOTE_BITS-1:0] VOTE_END = VOTE_BITS'(NCAL - 1);
 
   if (NWAIT < 1 || NWAIT > 10) begin : bad_nwait
     $error("sar_ctrl: NWAIT must lie in 1..10");
   end
+  if (NCAL < 1 || NCAL > 64) begin : bad_ncal
+    $error("sar_ctrl: NCAL must lie in 1..64");
+  end
 
-  // power-down synchroniser
+  // power-down synchroniser; RSTN low is a power-down too
+  logic       pd_in;
   logic [1:0] pd_sync;
 
-  always_ff @(posedge CLK or posedge PD)
-    if (PD) pd_sync <= 2'b11;
+  assign pd_in = PD | ~RSTN;
+
+  always_ff @(posedge CLK or posedge pd_in)
+    if (pd_in) pd_sync <= 2'b11;
     else pd_sync <= {pd_sync[0], 1'b0};
 
-  // PD is ORed in so that the outputs take the power-down state even before the
+  // pd_in is ORed in so that the outputs take the power-down state even before the
   // asynchronous set has acted (time zero of a simulation, a stopped clock).
-  assign PDI = PD | pd_sync[1];
+  assign PDI = pd_in | pd_sync[1];
 
-  // rise domain: cycle count, wake-up wait, sampling and DRDY
+  // CAL, taken at the rise on which PDI falls
+  logic cal_req;
+
+  always_ff @(posedge CLK or posedge pd_in)
+    if (pd_in) cal_req <= 1'b0;
+    else if (pd_sync == 2'b10) cal_req <= CAL;
+
+  // rise domain: cycle count, wake-up wait, calibration, sampling and DRDY
   logic [3:0] cycle;
   logic       waking;
   logic [3:0] wait_count;
   logic       sampled;  // high from the rise of cycle 2 to the rise of cycle 12
   logic       ready;
+  logic       cal_phase;  // from the end of the wait to the rise after the last trial
+  logic       calibrating;  // fall domain, below
 
   always_ff @(posedge CLK or posedge PDI)
     if (PDI) begin
@@ -56,13 +82,24 @@ module sar_ctrl #(
       wait_count <= 4'd0;
       sampled    <= 1'b0;
       ready      <= 1'b0;
+      cal_phase  <= 1'b0;
     end else if (waking) begin
       if (wait_count == WAIT_END) begin
-        waking  <= 1'b0;
-        cycle   <= 4'd2;
-        sampled <= 1'b1;
+        waking <= 1'b0;
+        if (cal_req) begin
+          cal_phase <= 1'b1;
+        end else begin
+          cycle   <= 4'd2;
+          sampled <= 1'b1;
+        end
       end else begin
         wait_count <= wait_count + 4'd1;
+      end
+    end else if (cal_phase) begin
+      // the last trial was decided at the fall before: an ordinary track, as after cycle 12
+      if (!calibrating) begin
+        cal_phase <= 1'b0;
+        cycle     <= 4'd0;
       end
     end else begin
       cycle   <= (cycle == LAST) ? 4'd0 : cycle + 4'd1;
@@ -73,7 +110,7 @@ module sar_ctrl #(
 
   // fall domain: trials, decisions and the result
   logic       tracking;
-  logic       converting;
+  logic       converting;  // CLKC's enable, in conversions and in the calibration
   logic [9:0] trial;
   logic [9:0] trial_n;
   logic [9:0] result;
@@ -85,13 +122,64 @@ module sar_ctrl #(
   assign decided    = COMP ? (trial & ~bit_mask) : trial;
   assign next_trial = decided | (bit_mask >> 1);
 
+  // calibration: working trim, trial bit, decisions of this trial and how many read 1
+  logic [6:0]            trim_work;
+  logic [6:0]            trim_kept;
+  logic [2:0]            trim_bit;
+  logic [VOTE_BITS-1:0]  votes;
+  logic [TALLY_BITS-1:0] highs;
+  logic [6:0]            trim_mask;
+  logic                  too_high;
+  logic [6:0]            trim_decided;
+  logic                  trial_done;
+  logic                  search_done;
+
+  assign trim_mask    = 7'b1 << trim_bit;
+  // a majority of decisions COMP = 1 clears the bit; a tie keeps it
+  assign too_high     = (highs + TALLY_BITS'(COMP)) > TALLY_BITS'(NCAL / 2);
+  assign trim_decided = too_high ? (trim_work & ~trim_mask) : trim_work;
+  assign trial_done   = calibrating && (votes == VOTE_END);
+  assign search_done  = trial_done && (trim_bit == 3'd0);
+
   always_ff @(negedge CLK or posedge PDI)
     if (PDI) begin
-      tracking   <= 1'b1;
-      converting <= 1'b0;
-      trial      <= 10'd0;
-      trial_n    <= 10'd0;
-      result     <= 10'd0;
+      tracking    <= 1'b1;
+      converting  <= 1'b0;
+      trial       <= 10'd0;
+      trial_n     <= 10'd0;
+      result      <= 10'd0;
+      calibrating <= 1'b0;
+      trim_work   <= MID_TRIM;
+      trim_bit    <= 3'd6;
+      votes       <= '0;
+      highs       <= '0;
+    end else if (cal_phase && !calibrating) begin
+      // tops held on VCMT, the bits at zero, the MSB trial (mid-code) already out
+      tracking    <= 1'b0;
+      converting  <= 1'b1;
+      calibrating <= 1'b1;
+      trim_work   <= MID_TRIM;
+      trim_bit    <= 3'd6;
+      votes       <= '0;
+      highs       <= '0;
+    end else if (calibrating) begin
+      if (trial_done) begin
+        votes <= '0;
+        highs <= '0;
+        if (search_done) begin
+          // an ordinary track follows, as after the fall of cycle 12
+          tracking    <= 1'b1;
+          converting  <= 1'b0;
+          calibrating <= 1'b0;
+          trim_work   <= trim_decided;
+        end else begin
+          trim_work <= trim_decided | (trim_mask >> 1);
+          trim_bit  <= trim_bit - 3'd1;
+        end
+      end else begin
+        votes <= votes + 1'b1;
+        highs <= highs + TALLY_BITS'(COMP);
+      end
     end else if (!converting && cycle == 4'd2) begin
       tracking   <= 1'b0;
       converting <= 1'b1;
@@ -115,14 +203,22 @@ module sar_ctrl #(
       trial_n <= 10'd0;
     end
 
+  // kept trim: only RSTN clears it, and only a finished search writes it
+  always_ff @(negedge CLK or negedge RSTN)
+    if (!RSTN) trim_kept <= MID_TRIM;
+    else if (search_done) trim_kept <= trim_decided;
+
   // outputs, forced to the power-down state by PDI
   // converting changes only just after CLK falls, so CLKC cannot glitch. TRST falls with
-  // sampled at the rise of cycle 2 and rises with tracking at the fall of cycle 12.
+  // sampled at the rise of cycle 2 and rises with tracking at the fall of cycle 12; cal_phase
+  // holds it high through the calibration and changes only while tracking holds it high too.
+  // TRIM's select, cal_phase, changes only at rises, while the working trim is steady.
   assign CLKC = CLK & converting & ~PDI;
   assign SMP  = tracking & ~PDI;
-  assign TRST = PDI | (tracking & ~sampled);
+  assign TRST = PDI | cal_phase | (tracking & ~sampled);
   assign DP   = trial & {10{~PDI}};
   assign DN   = trial_n & {10{~PDI}};
+  assign TRIM = (cal_phase ? trim_work : trim_kept) & {7{~PDI}};
   assign DOUT = result & {10{~PDI}};
   assign DRDY = ready & ~PDI;
 

@@ -23,6 +23,8 @@ module tb_bansar_rnm;
   real  INP = VCM, INN = VCM, VREF = 1.0;
   logic CLK = 1'b0;
   logic PD;  // rises from unknown at time zero, so that it is an edge
+  logic RSTN;  // falls from unknown at time zero, and rises 5 ns later
+  logic CAL = 1'b0;
   logic [9:0] DOUT;
   logic DRDY;
 
@@ -32,6 +34,8 @@ module tb_bansar_rnm;
       .VREF(VREF),
       .CLK (CLK),
       .PD  (PD),
+      .RSTN(RSTN),
+      .CAL (CAL),
       .DOUT(DOUT),
       .DRDY(DRDY)
   );
@@ -197,7 +201,22 @@ module tb_bansar_rnm;
       ideal_set_errors++;
       fail("the model does not run its ideal set");
     end
+    for (int k = 0; k < 7; k++)
+      if (dut.trim_weight[k] != 0.2e-3 * (2.0 ** k)) begin
+        ideal_set_errors++;
+        fail($sformatf("trim weight %0d is %g V", k, dut.trim_weight[k]));
+      end
   endtask
+
+  // with CAL low the trim stays at mid-code, and the offset with it
+  always @(posedge DRDY)
+    if (dut.TRIM !== 7'd64 || dut.comparator_offset != 0.0)
+      fail($sformatf("trim %0d, offset %g V with CAL low", dut.TRIM, dut.comparator_offset));
+
+  initial begin
+    RSTN <= 1'b0;
+    #5ns RSTN = 1'b1;
+  end
 
   // one DC conversion: the input is set a cycle before the sampling instant and replaced by a
   // decoy half a full scale away just after it, so a sample taken a cycle early or late gives a

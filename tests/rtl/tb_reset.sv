@@ -11,15 +11,19 @@ module tb_reset;
   // Held from time zero: a declared value makes no event, and the model must still convert it
   real INP = VCM + 0.5 * DIFF, INN = VCM - 0.5 * DIFF, VREF = 1.0;
 
-  // one macro whose clock is stopped at time zero, one whose clock runs from time zero
-  logic stopped_clk = 1'b0, stopped_run = 1'b0, stopped_pd;
-  logic running_clk = 1'b0, running_run = 1'b1, running_pd;
+  // one macro whose clock is stopped at time zero, one whose clock runs from time zero, both
+  // with PD high and RSTN low at first; one with PD low and RSTN low from time zero, its clock
+  // running
+  logic stopped_clk = 1'b0, stopped_run = 1'b0, stopped_pd, stopped_rstn;
+  logic running_clk = 1'b0, running_run = 1'b1, running_pd, running_rstn;
+  logic rstn_clk = 1'b0, rstn_pd, rstn_rstn;
 
   // clocks on a half-period grid; each holds its level while stopped
   always begin
     #HALF;
     if (stopped_run) stopped_clk = ~stopped_clk;
     if (running_run) running_clk = ~running_clk;
+    rstn_clk = ~rstn_clk;
   end
 
   int messages = 0;
@@ -27,6 +31,7 @@ module tb_reset;
   reset_watch stopped (
       .CLK (stopped_clk),
       .PD  (stopped_pd),
+      .RSTN(stopped_rstn),
       .INP (INP),
       .INN (INN),
       .VREF(VREF)
@@ -35,6 +40,16 @@ module tb_reset;
   reset_watch running (
       .CLK (running_clk),
       .PD  (running_pd),
+      .RSTN(running_rstn),
+      .INP (INP),
+      .INN (INN),
+      .VREF(VREF)
+  );
+
+  reset_watch rstn_only (
+      .CLK (rstn_clk),
+      .PD  (rstn_pd),
+      .RSTN(rstn_rstn),
       .INP (INP),
       .INN (INN),
       .VREF(VREF)
@@ -68,11 +83,38 @@ module tb_reset;
   int errors_at_start;
 
   initial begin
-    // PD rises from unknown at time zero, after every process waits on it
-    stopped_pd <= 1'b1;
-    running_pd <= 1'b1;
+    // PD rises and RSTN falls from unknown at time zero, after every process waits on them
+    stopped_pd   <= 1'b1;
+    running_pd   <= 1'b1;
+    stopped_rstn <= 1'b0;
+    running_rstn <= 1'b0;
+    rstn_pd      <= 1'b0;
+    rstn_rstn    <= 1'b0;
 
     fork
+      // RSTN released under PD
+      #50ns begin
+        stopped_rstn = 1'b1;
+        running_rstn = 1'b1;
+      end
+
+      // PD low throughout: RSTN released, then RSTN low in mid-conversion for 7 ns, then
+      // across two rises
+      begin
+        #130ns rstn_rstn = 1'b1;
+        repeat (2) @(posedge rstn_only.macro.DRDY);
+        repeat (5) @(posedge rstn_clk);
+        #4ns rstn_rstn = 1'b0;
+        #7ns rstn_rstn = 1'b1;
+        repeat (2) @(posedge rstn_only.macro.DRDY);
+        repeat (7) @(posedge rstn_clk);
+        #9ns rstn_rstn = 1'b0;
+        repeat (2) @(posedge rstn_clk);
+        #3ns rstn_rstn = 1'b1;
+        repeat (2) @(posedge rstn_only.macro.DRDY);
+        #1ns;
+      end
+
       // clock running from time zero: released, then a 4 ns PD inside a half cycle
       begin
         repeat (5) @(posedge running_clk);
@@ -149,13 +191,19 @@ module tb_reset;
     if (running.releases != 2 || running.first_codes != 2)
       running.fail($sformatf("%0d releases, %0d first codes", running.releases,
                              running.first_codes));
+    if (rstn_only.releases != 3 || rstn_only.first_codes != 3)
+      rstn_only.fail($sformatf("%0d releases, %0d first codes", rstn_only.releases,
+                               rstn_only.first_codes));
     $display("reset_running_start_errors = %0d", running.errors - running.code_errors);
-    $display("reset_releases = %0d", stopped.releases + running.releases);
-    $display("reset_codes = %0d", stopped.codes + running.codes);
-    $display("reset_checks = %0d", stopped.checks + running.checks);
-    $display("reset_code_errors = %0d", stopped.code_errors + running.code_errors);
-    $display("reset_unknown_outputs = %0d", stopped.unknowns + running.unknowns);
-    $display("failures = %0d", stopped.errors + running.errors);
+    $display("reset_rstn_errors = %0d", rstn_only.errors - rstn_only.code_errors);
+    $display("reset_releases = %0d", stopped.releases + running.releases + rstn_only.releases);
+    $display("reset_codes = %0d", stopped.codes + running.codes + rstn_only.codes);
+    $display("reset_checks = %0d", stopped.checks + running.checks + rstn_only.checks);
+    $display("reset_code_errors = %0d",
+             stopped.code_errors + running.code_errors + rstn_only.code_errors);
+    $display("reset_unknown_outputs = %0d",
+             stopped.unknowns + running.unknowns + rstn_only.unknowns);
+    $display("failures = %0d", stopped.errors + running.errors + rstn_only.errors);
     $finish(0);
   end
 
@@ -163,19 +211,21 @@ module tb_reset;
   initial begin
     #100us;
     stopped.fail("bench timed out");
-    $display("failures = %0d", stopped.errors + running.errors);
+    $display("failures = %0d", stopped.errors + running.errors + rstn_only.errors);
     $finish(0);
   end
 
 endmodule
 
 // The model with its control, watched: every output known after every change, the power-down
-// state until PDI falls, and after each PD release a first DRDY on rise 21 with the right code
+// state until PDI falls, and after each release of PD or RSTN a first DRDY on rise 21 with the
+// right code; CAL is low, so the trim stays at mid-code
 module reset_watch #(
     parameter int NWAIT = 8
 ) (
     input logic CLK,
     input logic PD,
+    input logic RSTN,
     input real  INP,
     input real  INN,
     input real  VREF
@@ -192,6 +242,8 @@ module reset_watch #(
       .VREF(VREF),
       .CLK (CLK),
       .PD  (PD),
+      .RSTN(RSTN),
+      .CAL (1'b0),
       .DOUT(DOUT),
       .DRDY(DRDY)
   );
@@ -213,17 +265,19 @@ module reset_watch #(
   wire        clkc = macro.control.CLKC;
   wire  [9:0] dp = macro.control.DP;
   wire  [9:0] dn = macro.control.DN;
+  wire  [6:0] trim = macro.control.TRIM;
   wire  [9:0] dout = macro.control.DOUT;
   wire        drdy = macro.control.DRDY;
   wire        comp = macro.COMP;
 
-  // rises since PD last fell; PDI falls on the second
+  // rises since PD or RSTN was last released; PDI falls on the second
+  wire released = (PD === 1'b0) && (RSTN === 1'b1);
   int rises = 0;
-  always @(posedge CLK) if (PD === 1'b0) rises++;
+  always @(posedge CLK) if (released) rises++;
 
   int releases = 0;
   logic waking = 1'b0;
-  always @(negedge PD) begin
+  always @(posedge released) begin
     rises = 0;
     releases++;
     waking = 1'b1;
@@ -235,23 +289,24 @@ module reset_watch #(
 
   task automatic check(input string where);
     checks++;
-    if ((^{DOUT, DRDY, pdi, trst, smp, clkc, dp, dn, dout, drdy, comp}) === 1'bx) begin
+    if ((^{DOUT, DRDY, pdi, trst, smp, clkc, dp, dn, trim, dout, drdy, comp}) === 1'bx) begin
       unknowns++;
       fail({where, $sformatf(": unknown: DOUT %b DRDY %b PDI %b TRST %b SMP %b CLKC %b", DOUT,
                              DRDY, pdi, trst, smp, clkc),
-            $sformatf(" DP %b DN %b COMP %b", dp, dn, comp)});
+            $sformatf(" DP %b DN %b TRIM %b COMP %b", dp, dn, trim, comp)});
     end
-    if (PD === 1'b1 || rises < 2)
+    if (!released || rises < 2) begin
       if ({pdi, trst, smp, clkc, drdy, DRDY} !== 6'b110000 || dp !== '0 || dn !== '0 ||
-          dout !== '0 || DOUT !== '0)
+          trim !== '0 || dout !== '0 || DOUT !== '0)
         fail({where, $sformatf(": not in power-down: PDI %b TRST %b SMP %b CLKC %b", pdi, trst,
                                smp, clkc),
-              $sformatf(" DP %b DN %b DOUT %0d DRDY %b", dp, dn, DOUT, DRDY)});
+              $sformatf(" DP %b DN %b TRIM %0d DOUT %0d DRDY %b", dp, dn, trim, DOUT, DRDY)});
+    end else if (trim !== 7'd64) fail($sformatf("%s: TRIM %0d with CAL low", where, trim));
   endtask
 
   // every change of an output, of PD or of CLK is checked 1 fs later
-  always @(DOUT or DRDY or pdi or trst or smp or clkc or dp or dn or dout or drdy or comp or PD or
-           CLK)
+  always @(DOUT or DRDY or pdi or trst or smp or clkc or dp or dn or trim or dout or drdy or comp or
+           PD or RSTN or CLK)
     fork
       #1fs check("after a change");
     join_none

@@ -1,37 +1,52 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of sar_ctrl with an ideal comparator
+// Self-checking bench of sar_ctrl with an ideal comparator and a trimmed comparator of known
+// offset for the calibration
 module tb_sar_ctrl;
 
   localparam int NWAIT = 8;
+  localparam int NCAL = 16;
+  localparam int DECISIONS = 7 * NCAL;
   localparam realtime T = 38.46ns;
   localparam realtime HALF = 19.23ns;
   localparam realtime COMP_DELAY = 6ns;
   localparam real VREF = 1.0;
   localparam int WAKE_RISES = 2 + NWAIT + 11;
+  // the wait, seven trials, then an ordinary track of three rises and a conversion
+  localparam int CAL_RISES = 2 + NWAIT + DECISIONS + 3 + 11;
+  localparam real STEP = 0.2e-3;  // ideal trim step, V
   localparam int MAX_MESSAGES = 20;
 
   // stimulus
   logic CLK = 1'b0;
   logic PD;  // set at time zero, so that it is an edge
+  logic RSTN;  // the same
+  logic CAL = 1'b0;
   logic clock_run = 1'b0;
   real  vin = 0.0;
 
   // outputs
   logic       PDI, TRST, SMP, CLKC, DRDY;
   logic [9:0] DP, DN, DOUT;
+  logic [6:0] TRIM;
   logic       COMP = 1'b0;
 
-  sar_ctrl #(.NWAIT(NWAIT)) dut (
+  sar_ctrl #(
+      .NWAIT(NWAIT),
+      .NCAL (NCAL)
+  ) dut (
       .CLK (CLK),
       .PD  (PD),
       .COMP(COMP),
+      .RSTN(RSTN),
+      .CAL (CAL),
       .PDI (PDI),
       .TRST(TRST),
       .SMP (SMP),
       .CLKC(CLKC),
       .DP  (DP),
       .DN  (DN),
+      .TRIM(TRIM),
       .DOUT(DOUT),
       .DRDY(DRDY)
   );
@@ -64,10 +79,56 @@ module tb_sar_ctrl;
 
   always @(negedge TRST) sampled = vin;
 
+  // With TRST high the tops sit on VCMT and the comparator sees no difference: it decides
+  // sign(t(TRIM) - offset + noise), t the trim's input-referred shift from mid-code 64.
+  real trim_w[7];
+  real cal_offset = 0.0;
+  real cal_noise = 0.0;
+  int  noise_seed = 7;
+
+  task automatic ideal_steps();
+    for (int k = 0; k < 7; k++) trim_w[k] = STEP * (2.0 ** k);
+  endtask
+
+  // uneven: overlaps below bits 2 and 5, a gap of 0.1 mV below bit 6
+  task automatic uneven_steps();
+    trim_w = '{0.23e-3, 0.37e-3, 0.71e-3, 1.66e-3, 3.05e-3, 6.12e-3, 12.84e-3};
+  endtask
+
+  function automatic real trim_shift(input logic [6:0] code);
+    real t = -trim_w[6];
+    for (int k = 0; k < 7; k++) if (code[k]) t += trim_w[k];
+    return t;
+  endfunction
+
+  function automatic real normal();
+    real u1, u2;
+    u1 = (real'($unsigned($random(noise_seed))) + 0.5) / 4294967296.0;
+    u2 = (real'($unsigned($random(noise_seed))) + 0.5) / 4294967296.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
+  endfunction
+
+  // the search's known answer without noise, written apart from the reference below
+  function automatic logic [6:0] search_code(input real offset);
+    logic [6:0] code = '0;
+    for (int k = 6; k >= 0; k--) begin
+      code[k] = 1'b1;
+      if (trim_shift(code) - offset > 0.0) code[k] = 1'b0;
+    end
+    return code;
+  endfunction
+
   real comp_level;
+  int  cal_decisions = 0;
   always @(posedge CLKC) begin
-    comp_level = dac_level(DP, DN);
-    #COMP_DELAY COMP = (comp_level > sampled);
+    if (TRST === 1'b1) begin
+      cal_decisions++;
+      comp_level = trim_shift(TRIM) - cal_offset + cal_noise * normal();
+      #COMP_DELAY COMP = (comp_level > 0.0);
+    end else begin
+      comp_level = dac_level(DP, DN);
+      #COMP_DELAY COMP = (comp_level > sampled);
+    end
   end
 
   function automatic int ideal_code(input real v);
@@ -81,6 +142,7 @@ module tb_sar_ctrl;
   typedef enum {
     POWER_DOWN,
     WAKE,
+    CALIBRATE,
     RUN
   } mode_t;
 
@@ -93,20 +155,44 @@ module tb_sar_ctrl;
   logic [9:0] exp_trial = '0;
   logic [9:0] exp_result = '0;
   real        conversion_input = 0.0;
+  // calibration: CAL as taken, falls since it began, the trims and the trial's decisions
+  logic       exp_cal = 1'b0;
+  int         cal_falls = 0;
+  logic [6:0] exp_work = 7'd64;
+  logic [6:0] exp_kept = 7'd64;
+  int         ref_bit = 6;
+  int         ref_votes = 0;
+  int         ref_highs = 0;
+  int         searches_done = 0;
+  logic       after_cal = 1'b0;  // cycle 0 after a calibration: no code on the MSB plates
 
   task automatic check_outputs(input string where);
     logic exp_pdi, exp_trst, exp_smp, exp_clkc;
     logic [9:0] exp_dp, exp_dn;
+    logic [6:0] exp_trim;
+    exp_trim = exp_kept;
     case (mode)
       POWER_DOWN: begin
         {exp_pdi, exp_trst, exp_smp, exp_clkc} = 4'b1100;
-        exp_dp = '0;
-        exp_dn = '0;
+        exp_dp   = '0;
+        exp_dn   = '0;
+        exp_trim = '0;
       end
       WAKE: begin
         {exp_pdi, exp_trst, exp_smp, exp_clkc} = 4'b0110;
         exp_dp = '0;
         exp_dn = '0;
+      end
+      CALIBRATE: begin
+        // SMP falls at the first fall, CLKC pulses on the next DECISIONS rises, and SMP rises
+        // again at the fall of the last decision
+        exp_pdi  = 1'b0;
+        exp_trst = 1'b1;
+        exp_smp  = (cal_falls == 0) || (cal_falls > DECISIONS);
+        exp_clkc = (CLK === 1'b1) && (cal_falls >= 1) && (cal_falls <= DECISIONS);
+        exp_dp   = '0;
+        exp_dn   = '0;
+        exp_trim = exp_work;
       end
       default: begin
         exp_pdi  = 1'b0;
@@ -115,9 +201,11 @@ module tb_sar_ctrl;
         exp_clkc = (phase % 2 == 0) && (phase >= 6);
         // after the last decision the MSB plates keep the code until the fall of cycle 0
         exp_dp   = (phase >= 5 && phase <= 24) ? exp_trial
-                 : (phase == 25 || phase == 0) ? (exp_trial & 10'b11_1110_0000) : '0;
+                 : ((phase == 25 || phase == 0) && !after_cal) ? (exp_trial & 10'b11_1110_0000)
+                 : '0;
         exp_dn   = (phase >= 5 && phase <= 24) ? ~exp_trial
-                 : (phase == 25 || phase == 0) ? (~exp_trial & 10'b11_1110_0000) : '0;
+                 : ((phase == 25 || phase == 0) && !after_cal) ? (~exp_trial & 10'b11_1110_0000)
+                 : '0;
       end
     endcase
     if (PDI !== exp_pdi) fail($sformatf("%s: PDI %b, expected %b", where, PDI, exp_pdi));
@@ -126,6 +214,7 @@ module tb_sar_ctrl;
     if (CLKC !== exp_clkc) fail($sformatf("%s: CLKC %b, expected %b", where, CLKC, exp_clkc));
     if (DP !== exp_dp) fail($sformatf("%s: DP %b, expected %b", where, DP, exp_dp));
     if (DN !== exp_dn) fail($sformatf("%s: DN %b, expected %b", where, DN, exp_dn));
+    if (TRIM !== exp_trim) fail($sformatf("%s: TRIM %0d, expected %0d", where, TRIM, exp_trim));
     if (DRDY !== exp_ready) fail($sformatf("%s: DRDY %b, expected %b", where, DRDY, exp_ready));
     if (DOUT !== exp_result) fail($sformatf("%s: DOUT %0d, expected %0d", where, DOUT, exp_result));
   endtask
@@ -144,8 +233,17 @@ module tb_sar_ctrl;
     #1ps check_outputs($sformatf("PD %b", PD));
   end
 
+  // RSTN low is a power-down that also sets the kept trim to mid-code
+  always @(RSTN) begin
+    if (RSTN !== 1'b1) begin
+      enter_power_down();
+      exp_kept = 7'd64;
+    end
+    #1ps check_outputs($sformatf("RSTN %b", RSTN));
+  end
+
   always @(posedge CLK) begin
-    if (PD) begin
+    if (PD || !RSTN) begin
       enter_power_down();
     end else begin
       case (mode)
@@ -154,14 +252,33 @@ module tb_sar_ctrl;
           if (sync_rises == 2) begin
             mode       = WAKE;
             wait_rises = 0;
+            exp_cal    = CAL;
           end
         end
         WAKE: begin
           wait_rises++;
           if (wait_rises == NWAIT) begin
-            mode             = RUN;
-            phase            = 4;
-            conversion_input = vin;
+            if (exp_cal) begin
+              mode      = CALIBRATE;
+              cal_falls = 0;
+              exp_work  = 7'd64;
+              ref_bit   = 6;
+              ref_votes = 0;
+              ref_highs = 0;
+            end else begin
+              mode             = RUN;
+              phase            = 4;
+              conversion_input = vin;
+            end
+          end
+        end
+        CALIBRATE: begin
+          // the rise after the last decision is that of cycle 0 of an ordinary track
+          if (cal_falls > DECISIONS) begin
+            mode      = RUN;
+            phase     = 0;
+            exp_ready = 1'b0;
+            after_cal = 1'b1;
           end
         end
         default: begin
@@ -182,10 +299,31 @@ module tb_sar_ctrl;
   int   decided_bit;
   always @(negedge CLK) begin
     comp_now = COMP;
-    if (!PD && mode == RUN) begin
+    if (!PD && RSTN && mode == CALIBRATE) begin
+      if (cal_falls >= 1 && cal_falls <= DECISIONS) begin
+        ref_votes++;
+        if (comp_now) ref_highs++;
+        if (ref_votes == NCAL) begin
+          // more than half of the decisions COMP = 1: too high, the bit is cleared
+          if (2 * ref_highs > NCAL) exp_work[ref_bit] = 1'b0;
+          if (ref_bit > 0) begin
+            ref_bit--;
+            exp_work[ref_bit] = 1'b1;
+          end else begin
+            exp_kept = exp_work;
+            searches_done++;
+          end
+          ref_votes = 0;
+          ref_highs = 0;
+        end
+      end
+      cal_falls++;
+    end
+    if (!PD && RSTN && mode == RUN) begin
       phase = (phase + 1) % 26;
       if (phase == 1) begin
         exp_trial = '0;
+        after_cal = 1'b0;
       end else if (phase == 5) begin
         exp_trial = 10'b10_0000_0000;
       end else if (phase >= 7 && phase <= 25) begin
@@ -212,13 +350,13 @@ module tb_sar_ctrl;
 
   // no unknown output once PD has been seen
   int unknowns = 0;
-  always @(PDI or TRST or SMP or CLKC or DP or DN or DOUT or DRDY)
+  always @(PDI or TRST or SMP or CLKC or DP or DN or TRIM or DOUT or DRDY)
     fork
       begin
         #1ps;
-        if ((^{PDI, TRST, SMP, CLKC, DP, DN, DOUT, DRDY}) === 1'bx) begin
+        if ((^{PDI, TRST, SMP, CLKC, DP, DN, TRIM, DOUT, DRDY}) === 1'bx) begin
           unknowns++;
-          fail($sformatf("unknown output %b %b %b %b %b %b %b %b", PDI, TRST, SMP, CLKC, DP, DN, DOUT, DRDY));
+          fail($sformatf("unknown output %b %b %b %b %b %b %b %b %b", PDI, TRST, SMP, CLKC, DP, DN, TRIM, DOUT, DRDY));
         end
       end
     join_none
@@ -274,6 +412,11 @@ module tb_sar_ctrl;
     rises_since_pd_fall = 0;
     pd_fell = $realtime;
   end
+  always @(posedge RSTN)
+    if (PD === 1'b0) begin
+      rises_since_pd_fall = 0;
+      pd_fell = $realtime;
+    end
 
   // helpers
   task automatic rises(input int n);
@@ -301,6 +444,41 @@ module tb_sar_ctrl;
     convert(v);
   endtask
 
+  // until the given rise after PD fell
+  task automatic to_rise(input int n);
+    do begin
+      @(posedge CLK);
+      #1ps;
+    end while (rises_since_pd_fall < n);
+  endtask
+
+  // PD raised for three rises, released with CAL high; CAL is dropped after the rise that
+  // takes it
+  task automatic start_calibration(input real offset, input real noise_v);
+    cal_offset = offset;
+    cal_noise  = noise_v;
+    PD = 1'b1;
+    rises(3);
+    CAL = 1'b1;
+    @(posedge CLK);
+    #5ns PD = 1'b0;
+    measure_wake = 1'b1;
+    rises(3);
+    CAL = 1'b0;
+  endtask
+
+  // a whole calibration and the first code after it
+  task automatic calibrate(input real offset, input real noise_v);
+    start_calibration(offset, noise_v);
+    convert(0.2);
+    if (last_wake_rises != CAL_RISES)
+      fail($sformatf("first DRDY after a calibration on rise %0d", last_wake_rises));
+  endtask
+
+  task automatic expect_trim(input string what, input logic [6:0] code);
+    if (TRIM !== code) fail($sformatf("%s: TRIM %0d, expected %0d", what, TRIM, code));
+  endtask
+
   int case_start;
   function automatic int case_errors();
     return errors - case_start;
@@ -314,14 +492,26 @@ module tb_sar_ctrl;
   int unsigned r;
   real         edge_v;
   realtime     offsets[3] = '{0.5ns, 19.0ns, 38.0ns};
+  // offsets and their codes with ideal steps: inside, on mid-code, at and beyond both ends
+  real         known_offset[9] = '{3.17e-3, -5.43e-3, 0.0, 0.05e-3, -0.05e-3, 12.7e-3, 20e-3,
+                                   -12.7e-3, -20e-3};
+  logic [6:0]  known_code[9] = '{79, 36, 64, 64, 63, 127, 127, 0, 0};
+  real         uneven_offset[5] = '{2.9e-3, -7.7e-3, 11.0e-3, -0.4e-3, 6.05e-3};
+  int          decisions_before;
+  real         residual, worst_residual;
+  logic [6:0]  kept_before;
 
   initial begin
 
-    // reset: PD high from time zero with the clock stopped, released before the clock starts
-    PD = 1'b1;
+    // reset: PD high and RSTN low from time zero with the clock stopped, RSTN released, PD
+    // released before the clock starts
+    PD   = 1'b1;
+    RSTN = 1'b0;
     case_start = errors;
     #1ps check_outputs("time zero");
-    #100ns check_outputs("clock stopped");
+    #50ns check_outputs("RSTN low, clock stopped");
+    RSTN = 1'b1;
+    #50ns check_outputs("clock stopped");
     PD = 1'b0;
     #100ns check_outputs("PD released, clock stopped");
     clock_run = 1'b1;
@@ -431,6 +621,138 @@ module tb_sar_ctrl;
     $display("wake_rises = %0d", worst_wake_rises);
     $display("wake_ns = %0.2f", worst_wake_time);
     $display("wake_errors = %0d", case_errors());
+
+    // calibration against known offsets with ideal steps
+    case_start = errors;
+    ideal_steps();
+    foreach (known_offset[i]) begin
+      decisions_before = cal_decisions;
+      calibrate(known_offset[i], 0.0);
+      expect_trim($sformatf("offset %0.3f mV", known_offset[i] * 1e3), known_code[i]);
+      if (known_code[i] !== search_code(known_offset[i])) fail("known answers disagree");
+      if (cal_decisions - decisions_before != DECISIONS)
+        fail($sformatf("%0d calibration decisions", cal_decisions - decisions_before));
+    end
+    $display("cal_rises = %0d", last_wake_rises);
+    $display("cal_us = %0.3f", last_wake_time / 1000.0);
+    $display("cal_known_errors = %0d", case_errors());
+
+    // uneven steps, with overlaps and a gap
+    case_start = errors;
+    uneven_steps();
+    foreach (uneven_offset[i]) begin
+      calibrate(uneven_offset[i], 0.0);
+      expect_trim($sformatf("uneven steps, offset %0.3f mV", uneven_offset[i] * 1e3),
+                  search_code(uneven_offset[i]));
+    end
+    $display("cal_uneven_errors = %0d", case_errors());
+
+    // noise of 0.3 mV rms, seeded: each majority as the decisions read, the residual within
+    // a step and a half of 0.2 mV either side
+    case_start = errors;
+    ideal_steps();
+    worst_residual = 0.0;
+    for (int i = 0; i < 12; i++) begin
+      r = $random(seed);
+      calibrate(-10e-3 + 20e-3 * real'(r) / 4294967296.0, 0.3e-3);
+      residual = trim_shift(TRIM) - cal_offset;
+      if (residual < 0.0) residual = -residual;
+      if (residual > worst_residual) worst_residual = residual;
+      if (residual > 0.5e-3)
+        fail($sformatf("noisy calibration: %0.3f mV left of %0.3f mV", residual * 1e3,
+                       cal_offset * 1e3));
+    end
+    cal_noise = 0.0;
+    $display("cal_noisy_worst_mv = %0.4f", worst_residual * 1e3);
+    $display("cal_noisy_errors = %0d", case_errors());
+
+    // PD in each of the seven trials leaves the kept trim; one just before the last decision
+    // too, and one just after it, which keeps the new trim
+    case_start = errors;
+    calibrate(3.17e-3, 0.0);
+    for (int j = 0; j < 8; j++) begin
+      start_calibration(-5.43e-3, 0.0);
+      if (j < 7) begin
+        to_rise(2 + NWAIT + j * NCAL + NCAL / 2);
+        #3ns PD = 1'b1;
+      end else begin
+        to_rise(2 + NWAIT + DECISIONS);
+        #(HALF - 1ns) PD = 1'b1;
+      end
+      rises(3);
+      wake_at(5ns, 0.1);
+      if (last_wake_rises != WAKE_RISES)
+        fail($sformatf("after a cut calibration, first DRDY on rise %0d", last_wake_rises));
+      expect_trim($sformatf("PD in trial %0d", j), 7'd79);
+    end
+    start_calibration(-5.43e-3, 0.0);
+    to_rise(2 + NWAIT + DECISIONS);
+    #(HALF + 1ns) PD = 1'b1;
+    rises(3);
+    wake_at(5ns, 0.1);
+    expect_trim("PD after the last decision", 7'd36);
+    $display("cal_pd_errors = %0d", case_errors());
+
+    // RSTN in mid-search: mid-code kept, then an ordinary wake-up
+    case_start = errors;
+    calibrate(3.17e-3, 0.0);
+    start_calibration(-5.43e-3, 0.0);
+    to_rise(2 + NWAIT + 3 * NCAL + 5);
+    #2ns RSTN = 1'b0;
+    #20ns RSTN = 1'b1;
+    measure_wake = 1'b1;
+    convert(-0.2);
+    if (last_wake_rises != WAKE_RISES)
+      fail($sformatf("after RSTN, first DRDY on rise %0d", last_wake_rises));
+    expect_trim("RSTN in mid-search", 7'd64);
+    // RSTN in power-down too
+    calibrate(3.17e-3, 0.0);
+    PD = 1'b1;
+    rises(2);
+    #3ns RSTN = 1'b0;
+    #10ns RSTN = 1'b1;
+    rises(2);
+    wake_at(5ns, 0.4);
+    expect_trim("RSTN in power-down", 7'd64);
+    $display("cal_rstn_errors = %0d", case_errors());
+
+    // the clock stopped in mid-search, high (CLKC high) and low: the same search, the same
+    // count of rises
+    case_start = errors;
+    start_calibration(-5.43e-3, 0.0);
+    to_rise(2 + NWAIT + 2 * NCAL + 3);
+    clock_run = 1'b0;
+    #10ns if (CLKC !== 1'b1) fail("clock not stopped with CLKC high");
+    #300ns clock_run = 1'b1;
+    convert(0.2);
+    if (last_wake_rises != CAL_RISES)
+      fail($sformatf("clock stopped high: first DRDY on rise %0d", last_wake_rises));
+    expect_trim("clock stopped high", 7'd36);
+    start_calibration(3.17e-3, 0.0);
+    to_rise(2 + NWAIT + 5 * NCAL + 11);
+    @(negedge CLK) clock_run = 1'b0;
+    #300ns clock_run = 1'b1;
+    convert(-0.3);
+    if (last_wake_rises != CAL_RISES)
+      fail($sformatf("clock stopped low: first DRDY on rise %0d", last_wake_rises));
+    expect_trim("clock stopped low", 7'd79);
+    $display("cal_stopped_clock_errors = %0d", case_errors());
+
+    // CAL low after a calibration: the trim kept, the usual wake-up
+    case_start = errors;
+    calibrate(-5.43e-3, 0.0);
+    kept_before = TRIM;
+    for (int i = 0; i < 2; i++) begin
+      PD = 1'b1;
+      rises(3);
+      wake_at(offsets[i], 0.33);
+      if (last_wake_rises != WAKE_RISES)
+        fail($sformatf("CAL low: first DRDY on rise %0d", last_wake_rises));
+      expect_trim("CAL low after a calibration", kept_before);
+      convert(-0.61);
+    end
+    $display("cal_kept_errors = %0d", case_errors());
+    $display("cal_searches = %0d", searches_done);
 
     $display("unknown_outputs = %0d", unknowns);
     $display("drdy_count = %0d", drdy_count);
