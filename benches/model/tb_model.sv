@@ -1,6 +1,7 @@
 `timescale 1ns / 1fs
 
-// Model bench: DC inputs from a file, or a coherent sine, converted by bansar_rnm
+// Model bench: DC inputs from a file, or a coherent sine, converted by bansar_rnm; or its
+// calibration alone
 module tb_model;
 
   localparam realtime HALF = 500.0ns / 26.0;  // 26 MHz, 2 MS/s
@@ -11,6 +12,8 @@ module tb_model;
   real INP = VCM, INN = VCM, VREF = 1.0;
   logic CLK = 1'b0;
   logic PD = 1'b1;
+  logic RSTN;  // low from time zero for 10 ns
+  logic CAL = 1'b0;
   logic [9:0] DOUT;
   logic DRDY;
 
@@ -20,11 +23,23 @@ module tb_model;
       .VREF(VREF),
       .CLK (CLK),
       .PD  (PD),
+      .RSTN(RSTN),
+      .CAL (CAL),
       .DOUT(DOUT),
       .DRDY(DRDY)
   );
 
   always #HALF CLK = ~CLK;
+
+  initial begin
+    RSTN <= 1'b0;
+    #10ns RSTN = 1'b1;
+  end
+
+  // CLK rises since PD fell
+  int rises = 0;
+  always @(posedge CLK) rises++;
+  always @(negedge PD) rises = 0;
 
   // sampling instant of the conversion whose code DRDY brings
   realtime sampled_at;
@@ -43,6 +58,18 @@ module tb_model;
   realtime start;
 
   initial begin
+    if ($test$plusargs("cal")) begin
+      // +cal: PD released with CAL high, the calibration, then the first conversion
+      CAL = 1'b1;
+      #(3 * HALF + 1ns) PD = 1'b0;
+      drive(0.0);
+      @(posedge DRDY);
+      #1ps;
+      $display("cal_code = %0d", dut.control.trim_kept);
+      $display("cal_cycles = %0d", rises);
+      $display("cal_residual_mv = %0.6f", dut.comparator_offset * 1e3);
+      $finish(0);
+    end
     if (!$value$plusargs("codes=%s", codes_file)) $fatal(1, "tb_model: no +codes=FILE");
     fd_out = $fopen(codes_file, "w");
     if (fd_out == 0) $fatal(1, "tb_model: cannot write %s", codes_file);
