@@ -21,6 +21,9 @@ export PLACE_DENSITY = 0.6
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The clock reaches about 75 flops: left to itself CTS builds the tree of buf_16, whose
+# internal power was most of the tree's.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # The platform's tracks miss the cells' grid.
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
