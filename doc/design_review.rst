@@ -192,8 +192,13 @@ the worst over the corners, and the corner is named.
      - The search runs in a working register that drives TRIM only while calibrating and is
        copied to the kept register after the last trial; bench cases for PD, RSTN and a stopped
        clock mid-search.
-     - owed to the foreground offset trim (the next landing)
-     - owed: no trim is built yet
+     - the logic's RTL bench: PD in the middle of each of the seven trials and 1 ns either side
+       of the last decision, RSTN in the fourth trial and in power-down, the clock stopped high
+       and low mid-search, each followed by a wake-up with CAL low; the planted fault
+       cal_wrong_sign
+     - met: the kept trim stays 79 after PD in every trial and before the last decision, takes
+       the new 36 only after it, is 64 after RSTN, and a stopped clock gives the same code in
+       136 rises; rtl_failures 0, and 9217 with the fault applied
    * - Q4
      - The planted DAC fault and the sign-off setup break when the capacitors move to the drawn
        array: the missing-unit patch no longer applies, and the model's decks lose cdac.sp.
@@ -221,5 +226,6 @@ Results: `signoff run signoff/bansar.toml` and `signoff run signoff/comparator.t
 loads, for R1 to P5. The crossings figure comes from the range crossings run (Range crossings).
 Q4 and Q5 come from the three sign-offs at commit bca1f88 (signoff/bansar.toml,
 signoff/comparator.toml and signoff/cdac_array.toml, in CI on a clean clone), with the
-comparator and both capacitor arrays extracted. Q1 to Q3 concern the foreground offset trim,
-which is not built yet, and stand as owed.
+comparator and both capacitor arrays extracted. Q1 to Q3 concern the foreground offset trim.
+Q3 comes from the logic's RTL bench at commit 882c275, with the calibration in the control
+and the trim's circuit not yet drawn; Q1 and Q2 stand as owed.

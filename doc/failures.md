@@ -46,6 +46,21 @@ Each entry says what failed, why, and what fixed it.
   flops stayed unknown. The RTL bench drives PD from time zero (unknown to 1 is an edge), and
   the d_cosim top holds PD low until the end of time zero's events for the same reason.
 
+- **The flow stopped at its constraints once RSTN was added.** PDI became PD OR NOT RSTN OR the
+  synchroniser, and synthesis mapped CLKC's gate to an AND3 of CLK, converting and NOT PDI in
+  place of the NOR3 that the constraints required by name. Fix: the constraints trace each of
+  the gate's inputs back over buffers and inverters to CLK and to the converting register, accept
+  a NOR3 or an AND3, and take the gating check's edges from the inversions met.
+- **The control's power tripled with the calibration, to 376 uW at the default activity.** The
+  flops went from 45 to 74, and the stock clock tree, left to choose, was built of buf_16, which
+  took 141 uW of the 302 uW that a VCD of the netlist gave. Fix: the clock tree from buf_2 and
+  buf_4 (230 uW with the same VCD, 69 uW in the tree). The calibration's flops still take the
+  clock in every conversion; a clock gate on them is open.
+- **A VCD of the RTL annotated only the ports.** OpenSTA matches a VCD's names to the netlist's
+  pins, and the RTL's register names are none of them, so 1957 of 2004 pins took propagated
+  activity. Fix: the power bench runs on the flow's netlist with the kit's cell models, and every
+  pin is annotated.
+
 ## Whole converter
 
 - **The DAC tops fell 0.18 V below VSS when tracking started** (convert at tt, first run;
