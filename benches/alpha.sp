@@ -35,7 +35,8 @@ XBIAS iref pdi vbn vcmt vddc 0 bias
 VAMC vcmt vcmt_dac 0
 
 * comparator load on TOP, latch in reset
-XCMP top vcmt clkc outp outn vbn pdi vddc 0 comparator
+* trim at mid-code (64)
+XCMP top vcmt clkc outp outn vbn pdi vddc 0 0 0 0 0 0 vddc 0 comparator
 XHOLD outp outn comp compb vddc 0 srlatch
 VCLKC clkc_src 0 {0 + 0}
 RCLKC clkc_src clkc 100

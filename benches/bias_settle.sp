@@ -19,7 +19,8 @@ RPD pdsrc pdi 100
 * reset switches (2 kohm each, TRST is high in power-down and while tracking)
 XBIAS iref pdi vbn vcmt vddb 0 bias
 VCLK clkc 0 {0 + 0}
-XCMP topp topn clkc outp outn vbn pdi vddc 0 comparator
+* trim at mid-code (64)
+XCMP topp topn clkc outp outn vbn pdi vddc 0 0 0 0 0 0 vddc 0 comparator
 RSWP vcmt topp 2k
 RSWN vcmt topn 2k
 CTP topp botp 0.5p

@@ -53,7 +53,8 @@ CTP inp 0 0.5p
 CTN inn 0 0.5p
 
 * comparator and its decision latch
-XCMP inp inn clkc outp outn vbn pdi vddc 0 comparator
+* trim at mid-code (64)
+XCMP inp inn clkc outp outn vbn pdi vddc 0 0 0 0 0 0 vddc 0 comparator
 XSR outp outn q qb vddl 0 srlatch
 
 .save v(vddc) v(clkc) v(outp) v(outn) v(xcmp.xa) v(xcmp.xb) i(VDDC)

@@ -38,7 +38,8 @@ CTP inp 0 0.5p
 CTN inn 0 0.5p
 
 * comparator and its decision latch
-XCMP inp inn clkc outp outn vbn pdi vddc 0 comparator
+* trim at mid-code (64)
+XCMP inp inn clkc outp outn vbn pdi vddc 0 0 0 0 0 0 vddc 0 comparator
 XSR outp outn q qb vddc 0 srlatch
 
 * probe of the latch node capacitance (AC only)

@@ -36,7 +36,8 @@ RSN srcn inn 1k
 CTP inp 0 0.5p
 CTN inn 0 0.5p
 
-XCMP inp inn clkc outp outn vbn pdi vdda 0 comparator
+* trim at mid-code (64)
+XCMP inp inn clkc outp outn vbn pdi vdda 0 0 0 0 0 0 vdda 0 comparator
 XHOLD outp outn comp compb vdda 0 srlatch
 XLCOMP comp comp_l vdda vddl 0 lvlshift
 CCOMP comp_l 0 5f

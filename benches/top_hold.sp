@@ -30,7 +30,8 @@ VPDI pdi 0 {0 + 0}
 
 * bias, comparator on both tops, latch in reset
 XBIAS iref pdi vbn vcmt vddc 0 bias
-XCMP topp topn clkc outp outn vbn pdi vddc 0 comparator
+* trim at mid-code (64)
+XCMP topp topn clkc outp outn vbn pdi vddc 0 0 0 0 0 0 vddc 0 comparator
 XHOLD outp outn comp compb vddc 0 srlatch
 VCLKC clkc_src 0 {0 + 0}
 RCLKC clkc_src clkc 100

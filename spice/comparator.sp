@@ -1,5 +1,5 @@
 * comparator: preamplifier, clocked latch and inverter buffer
-.subckt comparator INP INN CLKC OUTP OUTN VBN PDI VDDA VSS
+.subckt comparator INP INN CLKC OUTP OUTN VBN PDI TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSS
 
 * power-down inverter
 XMPI PDIB PDI VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
@@ -36,6 +36,52 @@ XM4B PB PA VDDA VDDA sg13_lv_pmos w=2.25u l=0.5u
 * outputs to VDDA in power-down, so the loads carry nothing
 XMUA PA PDIB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XMUB PB PDIB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+
+* offset trim: bit k steers 2^k units to PA when TRIMk is 1, to PB when 0; one more unit on PB always,
+* so the difference is (2 code - 128) Iu and mid-code (64) adds no offset
+* trim source: one tail unit's geometry sets the 127 units' total, so the step tracks the tail
+XMTS TS VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2    $ two tail fingers: 4.3 uA at tt, a step of 0.25 mV at ss_cold for a 14 mV range
+* units w=0.9u l=1u (0.9 um2): the widest, shortest unit under 1 um2, so the units barely set the total
+XMU6 TD6 VBN TS VSS sg13_lv_nmos w=57.6u l=1u ng=64
+XMU5 TD5 VBN TS VSS sg13_lv_nmos w=28.8u l=1u ng=32
+XMU4 TD4 VBN TS VSS sg13_lv_nmos w=14.4u l=1u ng=16
+XMU3 TD3 VBN TS VSS sg13_lv_nmos w=7.2u l=1u ng=8
+XMU2 TD2 VBN TS VSS sg13_lv_nmos w=3.6u l=1u ng=4
+XMU1 TD1 VBN TS VSS sg13_lv_nmos w=1.8u l=1u ng=2
+XMU0 TD0 VBN TS VSS sg13_lv_nmos w=0.9u l=1u ng=1
+XMUH PB VBN TS VSS sg13_lv_nmos w=0.9u l=1u ng=1     $ balance: half a step at mid-code would fail comp_delay's 0.1 mV case
+
+* steering switches: minimum size, their drain junctions load PA and PB (1.9 uA at most)
+XMSA6 PA TRIM6 TD6 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSB6 PB TRIMB6 TD6 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSA5 PA TRIM5 TD5 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSB5 PB TRIMB5 TD5 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSA4 PA TRIM4 TD4 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSB4 PB TRIMB4 TD4 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSA3 PA TRIM3 TD3 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSB3 PB TRIMB3 TD3 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSA2 PA TRIM2 TD2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSB2 PB TRIMB2 TD2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSA1 PA TRIM1 TD1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSB1 PB TRIMB1 TD1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSA0 PA TRIM0 TD0 VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSB0 PB TRIMB0 TD0 VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* complements: minimum inverters on VDDA, static
+XMIP6 TRIMB6 TRIM6 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMIN6 TRIMB6 TRIM6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMIP5 TRIMB5 TRIM5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMIN5 TRIMB5 TRIM5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMIP4 TRIMB4 TRIM4 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMIN4 TRIMB4 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMIP3 TRIMB3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMIN3 TRIMB3 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMIP2 TRIMB2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMIN2 TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMIP1 TRIMB1 TRIM1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMIN1 TRIMB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMIP0 TRIMB0 TRIM0 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XMIN0 TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * latch: clocked tail, cross-coupled inverters at minimum size (tau about 30 ps)
 XML0 LCS CLKC VSS VSS sg13_lv_nmos w=2u l=0.13u
