@@ -6,11 +6,12 @@ RTL_BUILD := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 SAR_CTRL_RTL := rtl/sar_ctrl.sv
 MODEL_RTL := model/bansar_rnm.sv
-RTL_BENCHES := tb_sar_ctrl tb_bansar_rnm tb_reset
+RTL_BENCHES := tb_sar_ctrl tb_bansar_rnm tb_reset tb_model_cal
 
 $(RTL_BUILD)/tb_sar_ctrl.vvp: $(SAR_CTRL_RTL) tests/rtl/tb_sar_ctrl.sv
 $(RTL_BUILD)/tb_bansar_rnm.vvp: $(SAR_CTRL_RTL) $(MODEL_RTL) tests/rtl/tb_bansar_rnm.sv
 $(RTL_BUILD)/tb_reset.vvp: $(SAR_CTRL_RTL) $(MODEL_RTL) tests/rtl/tb_reset.sv
+$(RTL_BUILD)/tb_model_cal.vvp: $(SAR_CTRL_RTL) $(MODEL_RTL) tests/rtl/tb_model_cal.sv
 
 $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp):
 	@mkdir -p $(@D)

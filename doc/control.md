@@ -257,15 +257,17 @@ or stops before that line.
 A run gave `failures = 0` with 1393 codes checked and `wake_rises = 21`, `wake_ns = 807.16`,
 `cal_rises = 136`, `cal_us = 5.226`, `cal_noisy_worst_mv = 0.2481` and 33 searches completed.
 
-`make -s rtl-test` also runs two benches around the real-number model (Real-number model) with
-its ideal parameter set, which they check is in force. Each prints its figures and its own
-failure count, and the target ends with `failures = N`, the sum over the three benches. This is
-the figure of the rtl_failures row.
+`make -s rtl-test` also runs three benches around the real-number model (Real-number model). Two
+run its ideal parameter set, which they check is in force; the third sets the comparator's
+offset, noise and trim weights in the model itself. Each prints its figures and its own failure
+count, and the target ends with `failures = N`, the sum over the four benches. This is the
+figure of the rtl_failures row.
 
 | bench | what is checked |
 |---|---|
 | tests/rtl/tb_bansar_rnm.sv | model and control together, RSTN low for the first 5 ns and CAL low, TRIM 64 and the effective offset 0 at every DRDY: every code's centre, inputs beyond both ends, inputs 1e-3 and 1e-6 LSB either side of the transitions into 1, 256, 512, 768 and 1023 and 1e-3 LSB either side of every multiple of 32, a spread at VREF = 0.9 V, 300 random inputs with the common mode between 0.45 and 0.55 V, each exact; a coherent sine of 1024 conversions (497 periods, -1 dBFS, 0.5 ns steps), each code against the ideal code of the input at its sampling instant |
 | tests/rtl/tb_reset.sv | three macros from time zero, one with its clock stopped and one running, both with PD high and RSTN low at first, and one with PD low and RSTN low from time zero, its clock running; after every change of any output, of PD, RSTN or CLK, no X or Z on DOUT, DRDY, COMP or any output of sar_ctrl, TRIM included; the power-down state (TRIM 0) until PDI falls, TRIM 64 after it (CAL low), the first DRDY on rise 21 after each release and its code. Cases: PD high from time zero with the clock stopped, released while stopped, then the clock started; PD entered and released with the clock running; PD entered with the clock running, the clock stopped low or high, PD released, the clock restarted; the clock stopped mid-conversion with CLKC high; a 4 ns PD; RSTN released with PD low, RSTN low for 7 ns mid-conversion and across two rises |
+| tests/rtl/tb_model_cal.sv | the model's calibration, each after RSTN: an offset of 3.137 mV with ideal steps and no noise (the known code 79, residual at most one step), -5.43 mV with uneven steps and 0.3 mV rms of noise (residual within 0.5 mV), 20 mV (127); the first DRDY on rise 136, and the calibrated converter gives 511 and 512 at the centres of those codes. A run gave residuals of 0.137, 0.210 and 7.4 mV, and 0 V converted to 513, 508 and 521 untrimmed and to 511, 511 and 515 trimmed |
 
 Each DC input is set one cycle before its sampling instant and replaced 1 ns after it by a value
 half a full scale away, so a sample taken a cycle early or late gives a wrong code. With the
