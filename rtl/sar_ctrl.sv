@@ -134,6 +134,23 @@ module sar_ctrl #(
   logic                  trial_done;
   logic                  search_done;
 
+  // The calibration's registers take the fall clock only at the falls of the calibration,
+  // from the one after the wait's last rise to that of the last decision. cal_run, a fall
+  // register, enables it; the enable is latched while CLK is high, so the gated clock rises only
+  // with CLK's fall, and cal_run has settled before the latch opens.
+  logic cal_run;
+  logic cal_clock_on;
+  logic cal_clock;
+
+  always_ff @(negedge CLK or posedge PDI)
+    if (PDI) cal_run <= 1'b0;
+    else if (waking && wait_count == WAIT_END && cal_req) cal_run <= 1'b1;
+    else if (search_done) cal_run <= 1'b0;
+
+  always_latch if (CLK) cal_clock_on <= cal_run;
+
+  assign cal_clock = ~CLK & cal_clock_on;
+
   assign trim_mask    = 7'b1 << trim_bit;
   // a majority of decisions COMP = 1 clears the bit; a tie keeps it
   assign too_high     = (highs + TALLY_BITS'(COMP)) > TALLY_BITS'(NCAL / 2);
@@ -141,44 +158,52 @@ module sar_ctrl #(
   assign trial_done   = calibrating && (votes == VOTE_END);
   assign search_done  = trial_done && (trim_bit == 3'd0);
 
-  always_ff @(negedge CLK or posedge PDI)
+  // the search, on the gated fall clock
+  always_ff @(posedge cal_clock or posedge PDI)
     if (PDI) begin
-      tracking    <= 1'b1;
-      converting  <= 1'b0;
-      trial       <= 10'd0;
-      trial_n     <= 10'd0;
-      result      <= 10'd0;
       calibrating <= 1'b0;
       trim_work   <= MID_TRIM;
       trim_bit    <= 3'd6;
       votes       <= '0;
       highs       <= '0;
-    end else if (cal_phase && !calibrating) begin
-      // tops held on VCMT, the bits at zero, the MSB trial (mid-code) already out
-      tracking    <= 1'b0;
-      converting  <= 1'b1;
+    end else if (!calibrating) begin
+      // the first fall of cal_phase: the MSB trial (mid-code) is already out
       calibrating <= 1'b1;
       trim_work   <= MID_TRIM;
       trim_bit    <= 3'd6;
       votes       <= '0;
       highs       <= '0;
-    end else if (calibrating) begin
-      if (trial_done) begin
-        votes <= '0;
-        highs <= '0;
-        if (search_done) begin
-          // an ordinary track follows, as after the fall of cycle 12
-          tracking    <= 1'b1;
-          converting  <= 1'b0;
-          calibrating <= 1'b0;
-          trim_work   <= trim_decided;
-        end else begin
-          trim_work <= trim_decided | (trim_mask >> 1);
-          trim_bit  <= trim_bit - 3'd1;
-        end
+    end else if (trial_done) begin
+      votes <= '0;
+      highs <= '0;
+      if (search_done) begin
+        calibrating <= 1'b0;
+        trim_work   <= trim_decided;
       end else begin
-        votes <= votes + 1'b1;
-        highs <= highs + TALLY_BITS'(COMP);
+        trim_work <= trim_decided | (trim_mask >> 1);
+        trim_bit  <= trim_bit - 3'd1;
+      end
+    end else begin
+      votes <= votes + 1'b1;
+      highs <= highs + TALLY_BITS'(COMP);
+    end
+
+  always_ff @(negedge CLK or posedge PDI)
+    if (PDI) begin
+      tracking   <= 1'b1;
+      converting <= 1'b0;
+      trial      <= 10'd0;
+      trial_n    <= 10'd0;
+      result     <= 10'd0;
+    end else if (cal_phase && !calibrating) begin
+      // tops held on VCMT, the bits at zero
+      tracking   <= 1'b0;
+      converting <= 1'b1;
+    end else if (calibrating) begin
+      if (search_done) begin
+        // an ordinary track follows, as after the fall of cycle 12
+        tracking   <= 1'b1;
+        converting <= 1'b0;
       end
     end else if (!converting && cycle == 4'd2) begin
       tracking   <= 1'b0;
@@ -204,7 +229,7 @@ module sar_ctrl #(
     end
 
   // kept trim: only RSTN clears it, and only a finished search writes it
-  always_ff @(negedge CLK or negedge RSTN)
+  always_ff @(posedge cal_clock or negedge RSTN)
     if (!RSTN) trim_kept <= MID_TRIM;
     else if (search_done) trim_kept <= trim_decided;
 
