@@ -198,7 +198,7 @@ the worst over the corners, and the corner is named.
        cal_wrong_sign
      - met: the kept trim stays 79 after PD in every trial and before the last decision, takes
        the new 36 only after it, is 64 after RSTN, and a stopped clock gives the same code in
-       136 rises; rtl_failures 0, and 9217 with the fault applied
+       136 rises; rtl_failures 0, and 9225 with the fault applied
    * - Q4
      - The planted DAC fault and the sign-off setup break when the capacitors move to the drawn
        array: the missing-unit patch no longer applies, and the model's decks lose cdac.sp.
@@ -227,5 +227,5 @@ loads, for R1 to P5. The crossings figure comes from the range crossings run (Ra
 Q4 and Q5 come from the three sign-offs at commit bca1f88 (signoff/bansar.toml,
 signoff/comparator.toml and signoff/cdac_array.toml, in CI on a clean clone), with the
 comparator and both capacitor arrays extracted. Q1 to Q3 concern the foreground offset trim.
-Q3 comes from the logic's RTL bench at commit 882c275, with the calibration in the control
+Q3 comes from the logic's RTL bench at commit 146f73e, with the calibration in the control
 and the trim's circuit not yet drawn; Q1 and Q2 stand as owed.

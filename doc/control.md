@@ -279,7 +279,8 @@ The planted logic faults are patches that the sign-off applies to a copy. The fi
 (tests/faults/dout_from_trial.patch) loads DOUT from the trial in place of the decided code at
 the fall of cycle 12, so bit 0 always reads 1. The second (tests/faults/cal_wrong_sign.patch)
 keeps a trim bit on a majority of COMP = 1 and clears it on a majority of COMP = 0, so every
-search runs to 0 or 127. Applied to a copy, the benches count 20188 and 9217 failures.
+search runs to 0 or 127. Applied to a copy at 146f73e, the benches count 20190 and 9225
+failures.
 
 ## Logic flow
 
@@ -303,13 +304,14 @@ the fillers go in before detailed routing.
 | DOUT, DRDY | -max 9.6, -min -0.3 ns | a quarter period for the chip's wiring and register; 0.05 ns hold with 0.25 ns of clock skew |
 
 The 3 ns shifter margin, the DOUT and DRDY budgets and the 15 and 20 fF loads are estimates,
-not measurements. A run at 882c275 (`make logic-flow`, 101 s) gave a setup slack of 4.58 ns
-(DP9 through PDI's gating, launched at a CLK rise, slow corner), a hold slack of 0.116 ns (the
-synchroniser's second flop, fast corner) and 0 route violations, on 8442 um2 of cells (623
-cells, 74 of them flops) in a 193 x 193 um die, 35 % used. The CLKC gate has 0.32 ns to spare
-at the fast corner, CAL 0.32 ns of hold and 27.8 ns of setup, and TRIM 5.31 ns. Before the
-calibration the control took 4795 um2 with 45 flops, at 5.53 ns of setup slack and 0.083 ns of
-hold slack.
+not measurements. A run at 146f73e (`make logic-flow`, 127 s) gave a setup slack of 5.11 ns
+(DP7 through PDI's gating, launched at a CLK rise, slow corner), a hold slack of 0.116 ns (fast
+corner) and 0 route violations, on 8002 um2 of cells (564 cells: 75 flops and the clock gate's
+latch) in a 188 x 188 um die, 35 % used. The CLKC gate has 0.12 ns to spare at the fast corner,
+CAL 0.13 ns of hold and 28.3 ns of setup, and TRIM 5.52 ns. OpenSTA infers the gating check of
+the calibration's clock gate itself, with 18.6 ns of setup and 38.7 ns of hold to spare, and
+its latch has 19.0 ns of setup and 0.15 ns of hold. Before the calibration the control took
+4795 um2 with 45 flops, at 5.53 ns of setup slack and 0.083 ns of hold slack.
 
 `power_uw` comes from OpenSTA's report_power in the flow's final database (6_final.odb with its
 extracted 6_final.spef and both Liberty corners, `flow/power.tcl`), with the switching activity
@@ -318,19 +320,28 @@ bench that run.sh compiles with the flow's netlist (6_final.v) and the kit's cel
 delays: RSTN low for 10 ns, PD released with CAL high, a calibration against a comparator of
 3.17 mV offset and 0.3 mV rms noise (code 79, 5.22 us), then 41 conversions of a -1 dBFS sine
 near 0.95 MHz, every code checked, 25.3 us in all, of which the calibration is a fifth. Every
-one of the netlist's 2004 pins is annotated from it, and run.sh fails on any pin left
+one of the netlist's 1813 pins is annotated from it, and run.sh fails on any pin left
 unannotated. The same bench on the RTL gives a VCD whose internal names match none of the
 netlist's pins: OpenSTA annotated only the 47 ports from it and propagated the rest, which gave
-372 uW (fast corner) where the netlist's VCD gives 302 uW, both on the earlier layout with
-the buf_16 clock tree below, so the netlist is simulated. `power_default_uw` is the flow's own report_power (6_finish.rpt) at OpenSTA's
-default activity: no set_power_activity, the inputs at 0.1 transitions a clock period and high
-half the time, propagated through the cells, CLK at 26 MHz.
+372 uW (fast corner) where the netlist's VCD gave 302 uW, both on an earlier layout without the
+clock gate and with a clock tree of buf_16, so the netlist is simulated. `power_default_uw` is
+the flow's own report_power (6_finish.rpt) at OpenSTA's default activity: no
+set_power_activity, the inputs at 0.1 transitions a clock period and high half the time,
+propagated through the cells, CLK at 26 MHz.
 
-The run at 882c275 gave 230 uW with the VCD at the fast corner (1.32 V, -40 C) and 153 uW at the
-slow one (1.08 V, 125 C), against 304 and 199 uW at the default activity. Of the fast corner's
-230 uW, the flops' internal power takes 144 uW (63 %), nearly all of it their clock pins', and
-the clock tree 69 uW (30 %): a figure the clock sets, which the activity moves little. Before
-the clock tree was limited to buf_2 and buf_4, the stock flow built it of buf_16 and the same
-VCD gave 302 uW, 141 uW of it in the tree. The calibration's 27 flops (working and kept trims,
-trial bit, decision and majority counts) are clocked in every conversion too; a clock gate on
-them would save most of their share, about a third of the total, and is not built.
+The run at 146f73e gave 173 uW with the VCD at the fast corner (1.32 V, -40 C) and 115 uW at the
+slow one (1.08 V, 125 C), against 189 and 124 uW at the default activity. Of the fast corner's
+173 uW, the flops' internal power takes 106 uW (61 %), nearly all of it their clock pins', and
+the clock tree 51 uW (29 %): a figure the clock sets, which the activity moves little. Two
+changes brought it there from 302 uW. The stock flow built the clock tree of buf_16, which
+took 141 uW; limited to buf_2 and buf_4 it took 69 uW (230 uW in all). The calibration's 28
+registers (the working and kept trims, the trial bit, the decision and majority counts and
+`calibrating`) then took the fall clock in every conversion; on their gated clock they take it
+only in the calibration, which gave 173 uW.
+
+The calibration's registers run on `cal_clock`, the fall clock gated by `cal_run`. That is a
+fall register, set at the fall before the wait's last rise when CAL was taken high and cleared
+at the last decision, so the gated clock rises at the falls from the one after the wait's last
+rise to the last decision's, and at no other. Its enable is latched while CLK is high, when the
+gate's output is held low, and cal_run, which changes only at falls, has settled before the
+latch opens. The result register and the conversion's registers keep the plain fall clock.

@@ -54,8 +54,8 @@ Each entry says what failed, why, and what fixed it.
 - **The control's power tripled with the calibration, to 376 uW at the default activity.** The
   flops went from 45 to 74, and the stock clock tree, left to choose, was built of buf_16, which
   took 141 uW of the 302 uW that a VCD of the netlist gave. Fix: the clock tree from buf_2 and
-  buf_4 (230 uW with the same VCD, 69 uW in the tree). The calibration's flops still take the
-  clock in every conversion; a clock gate on them is open.
+  buf_4 (230 uW with the same VCD, 69 uW in the tree), and the calibration's 28 registers on a
+  fall clock gated by a latched enable, which runs only in the calibration (173 uW).
 - **A VCD of the RTL annotated only the ports.** OpenSTA matches a VCD's names to the netlist's
   pins, and the RTL's register names are none of them, so 1957 of 2004 pins took propagated
   activity. Fix: the power bench runs on the flow's netlist with the kit's cell models, and every
