@@ -25,6 +25,17 @@ where n is a fresh standard normal draw for each decision. COMP = 1 (trial too h
 With the ideal set (gain 1, w_k = VREF 2^k / 512, top_zero = -(sum of w_k) / 2) the search ends
 on floor(512 v / VREF + 511.5), the ideal code of Conversion control, section Operation.
 
+**Offset trim.** The offset in force is the measured one, taken at trim code 64, less the trim's
+shift from there:
+
+    offset_eff = offset - (t(TRIM) - t(64)),   t(c) = sum of trim_w_k over the bits k set in c
+
+so a higher code pushes toward COMP = 1. The model exposes offset_eff as the real signal
+`comparator_offset`, which a bench reads hierarchically. While TRST is high at CLKC's rise (the
+calibration) both tops sit on VCMT, and the comparator sees no difference at all:
+x = -offset_eff + noise * n. With CAL low the trim stays at 64 and the codes are those of the
+model without the trim.
+
 **Sampling.** At TRST's fall each side is taken at its current level, less two lags, and plus a
 kT/C draw:
 
@@ -77,6 +88,7 @@ noise draws.
 | cs_f | F | benches/model/cs.sp: the charge one side's top plate takes from a 0.6 V input ramp |
 | bias_settle_ns | ns | benches/bias_settle.sp: PD release to VBN and VCMT within 1 mV |
 | temp_c, seed | C, - | the corner's temperature; the run's seed |
+| trim_w0_v .. trim_w6_v | V at the comparator's input, toward COMP = 1 | optional: the input-referred shift when trim bit k goes from 0 to 1; without them the ideal 0.2 mV 2^k |
 
 ## Benches
 
