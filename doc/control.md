@@ -211,8 +211,11 @@ port, so the 42 outputs leave the Verilog top as two ports: the phases with the 
 (31 bits) and the results (11 bits). ngspice still sees them as one output vector, and their
 bits run in the order of the node list. A single port of more than 32 bits hangs the
 simulation. Also, an XSPICE-side bracket after the output vector is d_cosim's inout port, not
-a second output. RSTN reads 0 at time zero, before its source rises, which is also a defined
-state: the power-down state with the kept trim at 64.
+a second output. A bench must drive RSTN from a source that is 0 at time zero and rises later,
+as the smoke bench does: Icarus then sees RSTN fall from unknown at time zero, which is the
+power-down state with the kept trim set to 64. With RSTN tied to VDD from time zero Icarus sees
+it rise from unknown, the kept trim is never set, and a run of the smoke bench that way read
+TRIM as 0 in place of 64 at the first DRDY (the bridges put an unknown bit at VDD/2).
 
 `benches/cosim_smoke.sp` is a short check of the wrapper. It runs the clock at 26 MHz, holds
 RSTN low for 50 ns and PD high for 200 ns, keeps CAL low, and feeds COMP from an alternating
