@@ -167,7 +167,7 @@ module sar_ctrl #(
       votes       <= '0;
       highs       <= '0;
     end else if (!calibrating) begin
-      // the first fall of cal_phase: the MSB trial (mid-code) is already out
+      // the first gated fall: the MSB trial (mid-code) is already out
       calibrating <= 1'b1;
       trim_work   <= MID_TRIM;
       trim_bit    <= 3'd6;
