@@ -49,7 +49,7 @@ VINN inn_src 0 pwl(0 {vcm} {ts1 + 1.5*tconv} {vcm} {ts1 + 1.5*tconv + tedge} {vc
 + {ts2 + 0.5*tconv} {vcm} {ts2 + 0.5*tconv + tedge} {vcm - lsb/2}
 + {ts3 - 0.5*tconv} {vcm - lsb/2} {ts3 - 0.5*tconv + tedge} {vcm})
 
-.save v(vdda) v(vdd_l) v(pd) v(inp) v(inn) v(xdut.trst_l) v(drdy)
+.save v(vdda) v(vdd_l) v(vref) v(pd) v(inp) v(inn) v(xdut.trst_l) v(drdy)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xdut.trim6_l) v(xdut.trim5_l) v(xdut.trim4_l) v(xdut.trim3_l) v(xdut.trim2_l)
 + v(xdut.trim1_l) v(xdut.trim0_l)
@@ -78,7 +78,8 @@ while k le 6
   end
   meas tran vp find v(inp) at=$&ts
   meas tran vn find v(inn) at=$&ts
-  let expected = floor(512*(vp - vn)/vref + 511.5)
+  meas tran vr find v(vref) at=$&ts
+  let expected = floor(512*(vp - vn)/vr + 511.5)
   let ideal[k] = expected
   let codes[k] = code
   echo "conversion $&k: sampled at $&ts, ideal $&expected, code $&code"
