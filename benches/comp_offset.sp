@@ -40,7 +40,7 @@ XSR outp outn q qb vddc 0 srlatch
 .control
 set num_threads=1
 
-* offset by bisection, one transient a step
+* offset: a bracket from first decisions, then bisection on second decisions
 source benches/lib/offset_search.ctl
 if ok = 0
   quit 1

@@ -1,0 +1,52 @@
+*ng_script
+* offset_decide: one decision of the comparator at the input difference x (const plot)
+
+* cycles = 2: the second of two CLKC cycles at x (rise at 48.46 ns), read 15 ns after its rise;
+* cycles = 1: the first (rise at 10 ns) alone, read the same way, which the search takes for a
+* bracket only. The transient stops once the decision has regenerated (one output above 0.95 V,
+* the other from 0 to 0.03 V, after the rise), since the latch holds it until CLKC falls
+* 19.2 ns after the rise; otherwise it is read at its time. Out, in the const plot: d = +1 (OUTP
+* rose: x is above the offset), -1 (OUTN rose) or 0 (no clean decision), and stopped counts the
+* transients that stopped early.
+setplot const
+if $cycles = 1
+  set t_after = 10.05n
+  set t_read = 25n
+  set t_tran = 25.5n
+else
+  set t_after = 48.5n
+  set t_read = 63.5n
+  set t_tran = 64n
+end
+alterparam vos = $&x
+reset
+stop when time > $t_after when v(outp) > 0.95 when v(outn) < 0.03 when v(outn) >= 0
+stop when time > $t_after when v(outn) > 0.95 when v(outp) < 0.03 when v(outp) >= 0
+tran 20p $t_tran 0 50p
+let vp = -1
+let vn = -1
+let t_end = time[length(time) - 1]
+if t_end < $t_read
+  let vp = v(outp)[length(time) - 1]
+  let vn = v(outn)[length(time) - 1]
+else
+  meas tran vp find v(outp) at=$t_read
+  meas tran vn find v(outn) at=$t_read
+end
+let vsup = v(vddc)
+let half = 0.5*vsup[0]
+let d = 0
+if vp > half & vn < 0.1*half & vn >= 0
+  let d = 1
+end
+if vn > half & vp < 0.1*half & vp >= 0
+  let d = -1
+end
+set dstep = "$&d"
+set early = "$&t_end"
+setplot const
+destroy all
+let d = $dstep
+if $early < $t_read
+  let stopped = stopped + 1
+end
