@@ -6,8 +6,6 @@
 
 .options method=gear reltol=1e-4
 
-.param vos = 0
-
 * supplies and reference current
 VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -23,9 +21,10 @@ XBIAS iref pdi vbn vcmt vddb 0 bias
 VCLK clksrc 0 PULSE(0 {vdd} 10n 100p 100p 19.13n 38.46n)
 RCLK clksrc clkc 100
 
-* DAC tops: 1 kohm and 0.5 pF a side, INP - INN = vos about VCMT
-BSRCP srcp 0 V = v(vcmt) + 0.5*vos
-BSRCN srcn 0 V = v(vcmt) - 0.5*vos
+* DAC tops: 1 kohm and 0.5 pF a side, INP - INN = v(vos) about VCMT; the search alters VVOS
+VVOS vos 0 {0 + 0}
+BSRCP srcp 0 V = v(vcmt) + 0.5*v(vos)
+BSRCN srcn 0 V = v(vcmt) - 0.5*v(vos)
 RSP srcp inp 1k
 RSN srcn inn 1k
 CTP inp 0 0.5p

@@ -7,7 +7,9 @@
 * the other from 0 to 0.03 V, after the rise), since the latch holds it until CLKC falls
 * 19.2 ns after the rise; otherwise it is read at its time. Out, in the const plot: d = +1 (OUTP
 * rose: x is above the offset), -1 (OUTN rose) or 0 (no clean decision), and stopped counts the
-* transients that stopped early.
+* transients that stopped early. The deck drives INP - INN from the source VVOS, which is altered
+* in place of a reset (a reset reads the whole deck again), and saves v(vddc), v(outp) and
+* v(outn): the breakpoints go with delete all, and those three are saved again.
 setplot const
 if $cycles = 1
   set t_after = 10.05n
@@ -18,11 +20,12 @@ else
   set t_read = 63.5n
   set t_tran = 64n
 end
-alterparam vos = $&x
-reset
+alter vvos dc = $&x
 stop when time > $t_after when v(outp) > 0.95 when v(outn) < 0.03 when v(outn) >= 0
 stop when time > $t_after when v(outn) > 0.95 when v(outp) < 0.03 when v(outp) >= 0
 tran 20p $t_tran 0 50p
+delete all
+save v(vddc) v(outp) v(outn)
 let vp = -1
 let vn = -1
 let t_end = time[length(time) - 1]

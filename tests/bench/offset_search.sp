@@ -1,12 +1,15 @@
 offset_search: bisection of the comparator offset, on a decision of known offset
 
-* OUTP is high and OUTN low when vos is above the offset, the reverse below it: voff in the
+* OUTP is high and OUTN low when v(vos) is above the offset, the reverse below it: voff in the
 * second CLKC cycle (from 30 ns), voff + dfirst in the first. mode 1 gives no decision (both
-* low), mode 2 both high; the low output is at low_n (OUTN) and low_p (OUTP).
-.param vos = 0 voff = 0 dfirst = 0 mode = 0 low_p = 0 low_n = 0
+* low), mode 2 both high; the low output is at low_n (OUTN) and low_p (OUTP). Each case sets
+* its parameters and resets; the search alters VVOS.
+.param voff = 0 dfirst = 0 mode = 0 low_p = 0 low_n = 0
 VDDC vddc 0 1.2
-BOUTP outp 0 V = {mode} == 1 ? 0 : ({mode} == 2 ? 1.2 : ({vos} > (time < 30n ? {voff + dfirst} : {voff}) ? 1.2 : {low_p}))
-BOUTN outn 0 V = {mode} == 1 ? 0 : ({mode} == 2 ? 1.2 : ({vos} > (time < 30n ? {voff + dfirst} : {voff}) ? {low_n} : 1.2))
+VVOS vos 0 0
+BOUTP outp 0 V = {mode} == 1 ? 0 : ({mode} == 2 ? 1.2 : (v(vos) > (time < 30n ? {voff + dfirst} : {voff}) ? 1.2 : {low_p}))
+BOUTN outn 0 V = {mode} == 1 ? 0 : ({mode} == 2 ? 1.2 : (v(vos) > (time < 30n ? {voff + dfirst} : {voff}) ? {low_n} : 1.2))
+.save v(vddc) v(outp) v(outn)
 .tran 20p 64n
 
 .control
@@ -14,6 +17,7 @@ set num_threads=1
 
 * known offsets of both signs: the result within half its 39.0625 uV bracket
 alterparam voff = 7.3e-3
+reset
 source benches/lib/offset_search.ctl
 if ok = 1 & abs(offset - 7.3) le 0.01954 & abs(bracket - 39.0625) < 1e-3
   echo "case positive: pass"
@@ -28,6 +32,7 @@ else
   echo "case bracket_first: fail ($&quick first and $&full second decisions, $&stopped stopped; expected 9, 4, 13)"
 end
 alterparam voff = -23.1e-3
+reset
 source benches/lib/offset_search.ctl
 if ok = 1 & abs(offset + 23.1) le 0.01954 & abs(bracket - 39.0625) < 1e-3
   echo "case negative: pass"
@@ -39,6 +44,7 @@ end
 * offset is the second cycle's
 alterparam voff = 2.71e-3
 alterparam dfirst = 0.3e-3
+reset
 source benches/lib/offset_search.ctl
 if ok = 1 & abs(offset - 2.71) le 0.01954 & full > 4
   echo "case bracket_moves_down: pass"
@@ -47,6 +53,7 @@ else
 end
 alterparam voff = -11.37e-3
 alterparam dfirst = -1.1e-3
+reset
 source benches/lib/offset_search.ctl
 if ok = 1 & abs(offset + 11.37) le 0.01954 & full > 4
   echo "case bracket_moves_up: pass"
@@ -58,6 +65,7 @@ end
 * the range, where the moving bracket reaches +40 mV: the whole bisection runs
 alterparam voff = 3.3e-3
 alterparam dfirst = -50e-3
+reset
 source benches/lib/offset_search.ctl
 if ok = 1 & abs(offset - 3.3) le 0.01954 & whole = 1
   echo "case whole_bisection: pass"
@@ -66,6 +74,7 @@ else
 end
 alterparam voff = 39.9e-3
 alterparam dfirst = -2e-3
+reset
 source benches/lib/offset_search.ctl
 if ok = 1 & abs(offset - 39.9) le 0.01954 & whole = 1
   echo "case bracket_at_range_end: pass"
@@ -76,6 +85,7 @@ alterparam dfirst = 0
 
 * out of range on either side
 alterparam voff = 45e-3
+reset
 source benches/lib/offset_search.ctl
 if ok = 0
   echo "case above_range: pass"
@@ -83,6 +93,7 @@ else
   echo "case above_range: fail (ok, $&offset mV)"
 end
 alterparam voff = -45e-3
+reset
 source benches/lib/offset_search.ctl
 if ok = 0
   echo "case below_range: pass"
@@ -93,6 +104,7 @@ end
 * garbled decisions
 alterparam voff = 5e-3
 alterparam mode = 1
+reset
 source benches/lib/offset_search.ctl
 if ok = 0
   echo "case both_low: pass"
@@ -100,6 +112,7 @@ else
   echo "case both_low: fail (ok, $&offset mV)"
 end
 alterparam mode = 2
+reset
 source benches/lib/offset_search.ctl
 if ok = 0
   echo "case both_high: pass"
@@ -111,6 +124,7 @@ end
 alterparam mode = 0
 alterparam low_p = 0.05
 alterparam low_n = 0.05
+reset
 source benches/lib/offset_search.ctl
 if ok = 1 & abs(offset - 5) le 0.01954
   echo "case low_outputs: pass"
@@ -124,6 +138,7 @@ else
   echo "case read_at_end: fail ($&stopped transients stopped early)"
 end
 alterparam low_n = 0.07
+reset
 source benches/lib/offset_search.ctl
 if ok = 0
   echo "case weak_outn: pass"
@@ -132,6 +147,7 @@ else
 end
 alterparam low_n = 0.05
 alterparam low_p = 0.07
+reset
 source benches/lib/offset_search.ctl
 if ok = 0
   echo "case weak_outp: pass"
