@@ -17,8 +17,8 @@ RPD pdsrc pdi 100
 * bias and common mode
 XBIAS iref pdi vbn vcmt vddb 0 bias
 
-* CLKC at 26 MHz, 100 ps edges, 100 ohm source; rises at 10 ns and 48.46 ns
-VCLK clksrc 0 PULSE(0 {vdd} 10n 100p 100p 19.13n 38.46n)
+* CLKC at 26 MHz, 100 ps edges, 100 ohm source; rises at 1 ns and 39.46 ns
+VCLK clksrc 0 PULSE(0 {vdd} 1n 100p 100p 19.13n 38.46n)
 RCLK clksrc clkc 100
 
 * DAC tops: 1 kohm and 0.5 pF a side, INP - INN = v(vos) about VCMT; the search alters VVOS

@@ -1,8 +1,8 @@
 *ng_script
 * offset_decide: one decision of the comparator at the input difference x (const plot)
 
-* cycles = 2: the second of two CLKC cycles at x (rise at 48.46 ns), read 15 ns after its rise;
-* cycles = 1: the first (rise at 10 ns) alone, read the same way, which the search takes for a
+* cycles = 2: the second of two CLKC cycles at x (rise at 39.46 ns), read 15 ns after its rise;
+* cycles = 1: the first (rise at 1 ns) alone, read the same way, which the search takes for a
 * bracket only. The transient stops once the decision has regenerated (one output above 0.95 V,
 * the other from 0 to 0.03 V, after the rise), since the latch holds it until CLKC falls
 * 19.2 ns after the rise; otherwise it is read at its time. Out, in the const plot: d = +1 (OUTP
@@ -12,13 +12,13 @@
 * v(outn): the breakpoints go with delete all, and those three are saved again.
 setplot const
 if $cycles = 1
-  set t_after = 10.05n
-  set t_read = 25n
-  set t_tran = 25.5n
+  set t_after = 1.05n
+  set t_read = 16n
+  set t_tran = 16.5n
 else
-  set t_after = 48.5n
-  set t_read = 63.5n
-  set t_tran = 64n
+  set t_after = 39.5n
+  set t_read = 54.5n
+  set t_tran = 55n
 end
 alter vvos dc = $&x
 stop when time > $t_after when v(outp) > 0.95 when v(outn) < 0.03 when v(outn) >= 0

@@ -10,7 +10,7 @@ VVOS vos 0 0
 BOUTP outp 0 V = {mode} == 1 ? 0 : ({mode} == 2 ? 1.2 : (v(vos) > (time < 30n ? {voff + dfirst} : {voff}) ? 1.2 : {low_p}))
 BOUTN outn 0 V = {mode} == 1 ? 0 : ({mode} == 2 ? 1.2 : (v(vos) > (time < 30n ? {voff + dfirst} : {voff}) ? {low_n} : 1.2))
 .save v(vddc) v(outp) v(outn)
-.tran 20p 64n
+.tran 20p 55n
 
 .control
 set num_threads=1
