@@ -177,3 +177,18 @@ Each entry says what failed, why, and what fixed it.
   path, was not found ("Unable to open input file"), DRDY never rose and convert_dc failed.
   Signoff's own benches were not affected, since signoff copies the image into the run folder.
   Fix: the model bench names the image relative to the project's root, where its ngspice runs.
+
+## Sign-off time
+
+- **A 1 ns time step in dac_weights moved its figures** (tt, against the 0.5 ns that the deck
+  sets). It took 28 % fewer time points but only 14 % less time, and every weight was the same
+  to six digits, but dnl_max_lsb went from 0.0532492 to 0.0532503 LSB and top_767_mv, which the
+  model takes its gain from, from -0.815807 to -0.815611 mV. At least 4,615 of the deck's 7,267
+  time points come from its step limit over 2.3 us, so any longer step moves the levels it
+  reads. Not kept: the step stays 0.5 ns.
+- **convert at SPICE's own truncation-error tolerance of 7 moved node_excursion** (against the 3
+  that the deck sets; every corner on the extracted core, 5122024). Every one of the 20 codes
+  was the same at every corner, with 21 % fewer time points and 13 to 22 % less time, but the
+  excursion's peak, read from the time points, went from 20.2415 to 20.1833 mV at tt, 17.266 to
+  17.2666 mV at ss_cold, 17.2385 to 17.1793 mV at ss_hot and 37.1063 to 37.7319 mV at ff_hot.
+  Not kept: convert stays at 3.
