@@ -1,11 +1,11 @@
 *ng_script
-* offset_search: comparator offset by bisection of the input difference vos over +-40 mV
+* offset_search: comparator offset by bisection of the input difference over +-40 mV
 
 * The offset lies in one step of a grid of 2048 steps of 39.0625 uV from -40 mV: the step whose
 * lower end decides -1 and whose upper end decides +1, each by the second of two CLKC cycles at
-* that input (benches/lib/offset_decide.ctl). The first cycle's decision alone costs a quarter
-* of the transient and sits within a step or so of it, so nine bisections of first decisions
-* give a bracket of 4 steps. Both its ends are then decided by the second cycle; an end that
+* that input (benches/lib/offset_decide.ctl). The first cycle's decision alone takes a few ns
+* of transient against about 40 ns, and sits within a step or so of the second's (0 or 1 step
+* in 8 samples at tt), so nine bisections of first decisions give a bracket of 4 steps. Both its ends are then decided by the second cycle; an end that
 * decides the other way becomes the other end, and the bracket moves past it by its width, which
 * doubles at each move, until both ends hold. Two bisections by the second cycle finish it. A
 * bracket that would pass +-40 mV gives way to the whole bisection by the second cycle from
