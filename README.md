@@ -99,23 +99,39 @@ clean-clone run at commit 50da91a, with the same circuits and benches, took 31.8
 bench ran 10 to 25 % slower (225 core-minutes), so CI now sits at its 30-minute aim with no
 margin. It took 49 minutes at commit 773b257, with the arrays still schematics. The core-minutes below are the sums
 of each bench's run times in those two runs, one ngspice thread a run, read from the times of
-the files in each run's folder, so they move a little with the machine's load.
+the files in each run's folder, so they move a little with the machine's load. A clean-clone
+run at 5122024 took 36.6 minutes and about 259 core-minutes, against a budget of 240.
 
-| bench | core-minutes at 773b257 | at bca1f88 | what changed |
-|---|---|---|---|
-| convert | 72.5 | 45.7 | a truncation-error tolerance of 3 in place of the 1 that XSPICE sets; every code the same at tt, ss_cold and ff_hot |
-| model | 58.4 | 37.3 | its transistor conversions at SPICE's own tolerance of 7 (they read codes only), the sampling ramps from 20 ns, two transients fewer an offset search; the sampling lag now from a release deck (about a minute a corner more) |
-| model_mismatch | 31.1 | 27.3 | two transients fewer an offset search |
-| comp_offset | 33.2 | 25.6 | the same: the search's range check is read from the bisection itself, with the same offsets |
-| dac_weights | 21.5 | 18.5 | none |
-| wakeup | 41.9 | 13.5 | six conversions in place of twelve (still a median of five), power-down released after five cycles in place of 26, a tolerance of 3 |
-| alpha | 9.6 | 8.9 | none |
-| power | 9.8 | 8.1 | none |
-| sampling | 19.2 | 3.2 | the ramps alone, from 20 ns in place of 400 ns |
-| top_hold | (in sampling) | 1.3 | the top plate's hold and reset residual, split from sampling |
-| the rest | 7.8 | 5.5 | none |
-| main run | 305 | 195 | |
-| planted faults | 21 | 4.5 | the sampling-switch fault reruns the one-minute sampling bench; the DAC's two faults the short model_dac at tt |
+At 9b01236 the offset search (comp_offset, and the offset that model_mismatch and model
+measure in each sample and corner) gives the same offset in less than a third of the time: a
+bracket of 4 grid steps from nine first-cycle decisions, whose ends are then decided by the
+second cycle as before (moving the bracket when one does not hold), and two bisections; each
+transient stops once its decision has regenerated; INP - INN comes from a source that is
+altered in place of a reset, which read the whole deck again; and the first CLKC rise is at
+1 ns in place of 10 ns. The offsets are the same in 20 of 20 samples compared one to one (tt
+samples 1 to 8, ss_cold, ss_hot and ff_hot samples 1 to 4), and model_mismatch gives the same
+figures in samples 1 to 3. The column for 9b01236 scales the 5122024 figure by the ratio of the
+times after and before, measured one after the other on this machine while it ran 2 to 6 other
+simulations on its 8 cores: comp_offset 0.33 by ngspice's elapsed time (8 samples at tt and
+ss_cold, 37 s against 110 s), model_mismatch 0.80 by its run folders' file times (3 samples at
+tt, 48 s against 60 s a sample). The other benches did not change. The main run comes to about
+227 core-minutes: under the budget, but without room yet for the offset trim's 30 to 40.
+
+| bench | core-minutes at 773b257 | at bca1f88 | at 5122024 | at 9b01236, estimated | what changed |
+|---|---|---|---|---|---|
+| convert | 72.5 | 45.7 | 65 | 65 | a truncation-error tolerance of 3 in place of the 1 that XSPICE sets; every code the same at tt, ss_cold and ff_hot |
+| model | 58.4 | 37.3 | 49 | 48 | its transistor conversions at SPICE's own tolerance of 7 (they read codes only), the sampling ramps from 20 ns, two transients fewer an offset search; the sampling lag now from a release deck (about a minute a corner more); at 9b01236 the offset search below |
+| model_mismatch | 31.1 | 27.3 | 35 | 28 | two transients fewer an offset search; at 9b01236 the offset search below |
+| comp_offset | 33.2 | 25.6 | 36 | 12 | the search's range check is read from the bisection itself, with the same offsets; at 9b01236 a bracket from first decisions, transients stopped once decided, no reset, CLKC from 1 ns |
+| dac_weights | 21.5 | 18.5 | 23 | 23 | none |
+| wakeup | 41.9 | 13.5 | 18 | 18 | six conversions in place of twelve (still a median of five), power-down released after five cycles in place of 26, a tolerance of 3 |
+| alpha | 9.6 | 8.9 | 10 | 10 | none |
+| power | 9.8 | 8.1 | 12 | 12 | none |
+| sampling | 19.2 | 3.2 | (in the rest) | (in the rest) | the ramps alone, from 20 ns in place of 400 ns |
+| top_hold | (in sampling) | 1.3 | (in the rest) | (in the rest) | the top plate's hold and reset residual, split from sampling |
+| the rest | 7.8 | 5.5 | 11 | 11 | none |
+| main run | 305 | 195 | 259 | 227 | |
+| planted faults | 21 | 4.5 | | | the sampling-switch fault reruns the one-minute sampling bench; the DAC's two faults the short model_dac at tt |
 
 ## Using it
 
