@@ -6,8 +6,6 @@
 
 .options method=gear reltol=1e-4
 
-.param vos = 0
-
 * supplies and reference current
 VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -19,13 +17,14 @@ RPD pdsrc pdi 100
 * bias and common mode
 XBIAS iref pdi vbn vcmt vddb 0 bias
 
-* CLKC at 26 MHz, 100 ps edges, 100 ohm source; rises at 10 ns and 48.46 ns
-VCLK clksrc 0 PULSE(0 {vdd} 10n 100p 100p 19.13n 38.46n)
+* CLKC at 26 MHz, 100 ps edges, 100 ohm source; rises at 1 ns and 39.46 ns
+VCLK clksrc 0 PULSE(0 {vdd} 1n 100p 100p 19.13n 38.46n)
 RCLK clksrc clkc 100
 
-* DAC tops: 1 kohm and 0.5 pF a side, INP - INN = vos about VCMT
-BSRCP srcp 0 V = v(vcmt) + 0.5*vos
-BSRCN srcn 0 V = v(vcmt) - 0.5*vos
+* DAC tops: 1 kohm and 0.5 pF a side, INP - INN = v(vos) about VCMT; the search alters VVOS
+VVOS vos 0 {0 + 0}
+BSRCP srcp 0 V = v(vcmt) + 0.5*v(vos)
+BSRCN srcn 0 V = v(vcmt) - 0.5*v(vos)
 RSP srcp inp 1k
 RSN srcn inn 1k
 CTP inp 0 0.5p
@@ -41,7 +40,7 @@ XSR outp outn q qb vddc 0 srlatch
 .control
 set num_threads=1
 
-* offset by bisection, one transient a step
+* offset: a bracket from first decisions, then bisection on second decisions
 source benches/lib/offset_search.ctl
 if ok = 0
   quit 1
