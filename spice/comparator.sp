@@ -51,13 +51,14 @@ XMU1 TD1 VBN TS VSS sg13_lv_nmos w=1.8u l=1u ng=2
 XMU0 TD0 VBN TS VSS sg13_lv_nmos w=0.9u l=1u ng=1
 XMUH PB VBN TS VSS sg13_lv_nmos w=0.9u l=1u ng=1     $ balance: half a step at mid-code would fail comp_delay's 0.1 mV case
 
-* steering switches: minimum size, their drain junctions load PA and PB (1.9 uA at most)
-XMSA6 PA TRIM6 TD6 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMSB6 PB TRIMB6 TD6 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMSA5 PA TRIM5 TD5 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMSB5 PB TRIMB5 TD5 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMSA4 PA TRIM4 TD4 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMSB4 PB TRIMB4 TD4 VSS sg13_lv_nmos w=0.15u l=0.13u
+* steering switches at minimum length, from bit 4 up as wide as the bit's current, so each drops about the
+* same and every unit sees the same drain voltage; their drain junctions load PA and PB
+XMSA6 PA TRIM6 TD6 VSS sg13_lv_nmos w=1.2u l=0.13u
+XMSB6 PB TRIMB6 TD6 VSS sg13_lv_nmos w=1.2u l=0.13u
+XMSA5 PA TRIM5 TD5 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMSB5 PB TRIMB5 TD5 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMSA4 PA TRIM4 TD4 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMSB4 PB TRIMB4 TD4 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMSA3 PA TRIM3 TD3 VSS sg13_lv_nmos w=0.15u l=0.13u
 XMSB3 PB TRIMB3 TD3 VSS sg13_lv_nmos w=0.15u l=0.13u
 XMSA2 PA TRIM2 TD2 VSS sg13_lv_nmos w=0.15u l=0.13u
