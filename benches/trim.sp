@@ -157,18 +157,18 @@ let w[4] = $tc7 - $tc1
 let w[5] = $tc8 - $tc1
 let w[6] = -t0
 
-* each weight positive (a higher code acts as a more positive INP - INN) and roughly binary
+* each weight positive (a higher code acts as a more positive INP - INN) and within half of its
+* binary share of the full range, so that a mismatch sample passes and a miswired bit does not
+let unit = (t127 - t0)/127
 let k = 0
 while k < 7
   if w[k] <= 0
     echo "ERROR bit $&k: no shift, or the wrong polarity"
     let ok = 0
   end
-  if k > 0
-    if w[k] < 1.5*w[k-1] | w[k] > 2.5*w[k-1]
-      echo "ERROR bit $&k: weight not about twice the bit below"
-      let ok = 0
-    end
+  if w[k] < 0.5*unit*2^k | w[k] > 1.5*unit*2^k
+    echo "ERROR bit $&k: weight not within half of its binary share"
+    let ok = 0
   end
   let k = k + 1
 end

@@ -101,6 +101,33 @@ Each entry says what failed, why, and what fixed it.
 - **Dummies that shared the pair's drain diffusion were not dropped by LVS** and became
   separate VSS devices. Each dummy is now a device of its own with gate, source and drain on VSS.
 
+## Offset trim
+
+- **Trim units mirrored straight from VBN could not meet the trim's range and widest step at
+  every corner.** Units under 1 um2 narrow enough for a 20 to 40 nA unit are weak at ss and
+  strong at ff against the tail's wide units, so the step moved by 2.8 to 8 times over the
+  corners against the 2.6 that a 12 mV range and a 0.5 mV widest step allow together. Fix: the
+  units share one source node, and one device of the tail's geometry carries their total (Comparator
+  and bias: hand design, section Offset trim); the step now moves by 1.5 times.
+- **Mid-code was half a step towards INP**, since offset-binary steering puts 64 units on PA
+  against 63 on PB, and comp_delay's 0.1 mV case decided wrongly. Fix: one more unit on PB.
+- **Bit 6 was 1.3 units light at minimum-width switches** (mid-code 0.40 mV towards INN at tt):
+  its switch dropped 94 mV with 2.2 uA, so its units saw a lower drain voltage than the other
+  bits' and drain-induced barrier lowering did the rest. Fix: the switches of bits 4 to 6 are as
+  wide as their current.
+- **Open: comp_delay's 0.1 mV cases decide wrongly with the trim at mid-code**, on the schematic
+  (the -0.1 mV case at tt) and on the extracted core (both signs, every corner). The switches
+  conduct in their linear region, so each bit's drain node (its units' drains, its track and its
+  trunk) loads PA or PB, and at mid-code PB takes bits 0 to 5 and PA only bit 6. The latch's
+  kickback then moves the two outputs apart by more than the 0.67 mV that 0.1 mV gives: on a
+  scratch copy of the schematic 3.5 fF more on PA makes both cases right (0.53 ns at tt) and 5 fF
+  turns the error to the other sign, while 30 fF more on both outputs alike changes nothing. On
+  the extracted core the drawn trunks put 60 fF of wiring on PB's side against 24 fF on PA's.
+  Cause: the bits' drain capacitances are not in proportion to their weights. Fix owed: drain
+  nodes in proportion to the weight, each row of units with its own switch pair next to it and
+  PA and PB run past the rows, so that every 8-unit row carries the same node; a decision-based
+  check of the step at code 63 to 64, which DC operating points do not see.
+
 ## Capacitor array layout
 
 - **The first drawn array left the mid-scale code 0.21 LSB narrow** (`dac_weights` at tt on the

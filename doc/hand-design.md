@@ -141,6 +141,83 @@ bansar closes a loop around an amplifier. So there is no start-up state to rule 
 stability to show. The only start-up is the wake-up after PD, which bias_settle and wakeup
 measure.
 
+## Offset trim
+
+A 7-bit offset-binary current DAC on PA and PB trims the comparator's offset in the foreground.
+Bit k steers 2^k units to PA when TRIMk is 1 and to PB when it is 0, so every unit always
+conducts and the output common mode does not move with the code. One more unit (XMUH) sits on PB
+for good, so the difference is (2 code - 128) Iu and mid-code, 64, adds no offset: without it
+mid-code is half a step (0.16 mV at tt) towards INP, and comp_delay's 0.1 mV case decides
+wrongly. A higher code sinks more from PA, the drain of INP's device, so it acts as a more
+positive INP - INN. The trim bench checks that with the decision too: at INP = INN, code 127
+gives OUTP and code 0 gives OUTN, and with the steering switches swapped in a scratch copy it
+stops with an error.
+
+The step follows from the preamplifier's transconductance seen from one output. 100 nA drawn
+from PA shifts the input-referred offset by 0.46 mV at tt (DC operating points, latch in reset,
+tops at VCMT), so gm_eff = 217 uS, and 240, 183 and 200 uS at ss_cold, ss_hot and ff_hot. Moving
+one unit from PB to PA is a step of 2 Iu / gm_eff, and 0.2 mV at tt needs Iu = 22 nA. The two
+rows bound the step from both sides at every corner: a range of 12 mV over the 63 steps above
+mid-code needs a step of at least 0.19 mV at the weakest corner, and the widest step must stay
+under 0.5 mV at the strongest, so the step may move by at most 2.6 times over the corners.
+
+Units mirrored straight from VBN cannot do that under 1 um2 of gate. DC operating points of the
+kit's model on VBN, drains at 0.6 V, give these currents for w = 0.15 um:
+
+| unit | tt | ss_cold | ss_hot | ff_hot | step spread over the corners |
+|---|---|---|---|---|---|
+| 0.15/1 | 129 nA | 38 nA | 68 nA | 260 nA | 8.2 |
+| 0.15/4 | 62 nA | 33 nA | 38 nA | 95 nA | 3.4 |
+| 0.15/6.6 (0.99 um2) | 44 nA | 26 nA | 28 nA | 62 nA | 2.8 |
+| 0.5/2 (1 um2) | 225 nA | 179 nA | 194 nA | 266 nA | 1.8 |
+
+The narrow units are weak at ss and strong at ff against the tail's wide units (the spread
+comes from the process corner, ss_cold and ss_hot alike), and 44 nA is already twice the unit
+current wanted. The wide units track but carry ten times too much. So the units do not set
+the current: all 128 share one source node TS, and one device of the tail's geometry (XMTS, two
+4 um fingers at l = 1 um) carries their total from TS to VSS. The units (w = 0.9 um, l = 1 um,
+0.9 um2) are strong against it, so TS settles at 60 to 120 mV and XMTS runs with little VDS;
+the total then follows XMTS, which tracks the tail, and the units only divide it, in proportion
+to their count. With two 3 um fingers the step was 0.166 mV at ss_cold (range 9.6 mV); with two
+4 um fingers (4.3 uA at tt, Iu = 33 nA) the trim bench gives, on the schematic (`signoff sim
+signoff/bansar.toml trim --schematic`) and on the extracted core (`signoff sim
+signoff/bansar.toml trim`):
+
+| corner | step (mV) | widest step (mV), schematic and extracted | range (mV) | preamp gain |
+|---|---|---|---|---|
+| tt | 0.301 | 0.325, 0.325 | 18.61 | 6.65 |
+| ss_cold | 0.236 | 0.334, 0.335 | 14.36 | 6.95 |
+| ss_hot | 0.357 | 0.424, 0.425 | 22.02 | 5.69 |
+| ff_hot | 0.366 | 0.366, 0.366 | 22.73 | 6.39 |
+
+The widest step is the step at code 63 to 64 wherever it exceeds one step: bit 6 carries a
+little more than the 63 units below it and the balance unit. The bench reads the trim from DC
+operating points, which do not see the latch. By the decision (the comp_offset bench's
+bisection, nominal devices, at codes 63 and 64 at tt) the same step is 0.78 mV on the schematic
+and 0.43 mV on the extracted core, since the bits' drain nodes load PA and PB through the on
+switches and move the latch's kickback with the code (Design failures, section Offset trim).
+
+The step at tt is 0.30 mV rather than 0.2 mV because ss_cold sets it: 0.2 mV at tt would leave
+ss_cold a range of 9 to 10 mV. The trim's 4.3 uA passes through the loads as well and takes
+about 9 % off the preamplifier's gain (7.29 to 6.65 at tt).
+
+The steering switches are NMOS at minimum length with their gates at VDDA or VSS. At minimum
+width bit 6's switch dropped 94 mV with 2.2 uA, so bit 6's units saw a lower drain voltage than
+the other bits', and the units' drain-induced barrier lowering left bit 6 1.3 units light:
+mid-code was 0.40 mV towards INN at tt. The switches of bits 4, 5 and 6 are therefore as wide as
+their current (0.3, 0.6 and 1.2 um); mid-code is then within 0.005 mV of balance at tt and
+0.03 mV at ss_cold and ff_hot. The complements come from minimum inverters on VDDA.
+
+VBN carries 123 um2 more gate (128 units and XMTS), in weak inversion; bias_settle on the
+extracted core is 228.8 ns at ss_hot, against 215.0 ns before (limit 300 ns). One unit's
+threshold sigma is 3.9 mV um / sqrt(0.9 um2) = 4.1 mV, about 10 % of its current at a gm/Id near
+25 /V, and each finger of the extracted core draws its own mismatch, so the step from code 63 to
+64 moves by about 1.1 units (0.35 mV at tt) from sample to sample. Over 30 fixed-seed samples at
+tt on the extracted core (`signoff sim signoff/bansar.toml trim --corner tt --samples 30`) the
+range is at least 17.6 mV in every sample, but the widest step has a median of 0.48 mV and
+reaches 1.32 mV, over the row's 0.5 mV in 14 samples. Units under the 1 um2 bound of the design
+review (Q1) leave that much gap between codes 63 and 64 in a mismatch sample.
+
 ## Sizes
 
 | device | W/L (um) | reason |
@@ -156,6 +233,10 @@ measure.
 | XMRA..XMRD | 0.5/0.13 | reset of XA, XB and the pair's drains |
 | buffer | 0.5/0.13 N, 1/0.13 P | drives the SR latch; few ps |
 | XMUA, XMUB, XMVB, PD inverter | 0.15 to 0.3 wide, minimum length | power-down levels |
+| XMTS | 8/1 (2 fingers) | trim source, the tail's geometry so the step tracks the tail |
+| XMU0..XMU6, XMUH | 2^k fingers of 0.9/1, one more on PB | trim units: 0.9 um2 under the 1 um2 bound, strong against XMTS |
+| XMSA/XMSB k | 0.15/0.13, bits 4 to 6 0.3, 0.6, 1.2/0.13 | steering switches; width in proportion to the current from bit 4 |
+| XMIP, XMIN k | 0.3/0.13 P, 0.15/0.13 N | TRIM complements |
 | bias unit | 4/1 NMOS at 2.5 uA, 4/1 PMOS at 5 uA | weak inversion for tail headroom |
 | XMCM | 0.95/1 | VCMT = 0.60 V at tt |
 | XCD | cap_cmim 26 x 26 um (1 pF) | VCMT decoupling |

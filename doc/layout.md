@@ -3,7 +3,8 @@
 The comparator core (spice/comparator.sp) is drawn by layout/comparator.tcl, a Magic script
 that places the kit's device generators (`sg13g2::sg13_lv_nmos_draw`, `sg13_lv_pmos_draw`) and
 wires them with rectangles and the kit's via procedures. There is no router: each wire and via
-is written out. The cell is 13.44 um by 40.20 um, 540.29 um2, with 69.5 fF of extracted wiring.
+is written out. The cell is 13.44 um by 103.75 um, 1,394.4 um2 (540.29 um2 before the offset
+trim); the trim takes the lower 63.6 um.
 
 ![comparator layout](comparator_layout.png)
 
@@ -26,6 +27,37 @@ Everything else is mirrored about the quad's axis: the loads M3A/M4A/MUA against
 the latch halves, the reset devices and the buffers. The preamplifier's A half lies left, the
 latch's A half right, because MLIA takes PB: PA and PB then run straight up as Metal4 trunks
 at x = -1.71 and +1.71 um to the latch inputs and the loads, with no crossing.
+
+## Offset trim
+
+The trim (Comparator and bias: hand design, section Offset trim) lies below the tail inside
+the same substrate ring, which now closes 58.5 um under the old bottom edge; the old bottom
+strip stays as a tap stripe between the tail and the trim.
+
+- **Bands.** One band a bit, bit 6 at the top. Each band holds the two steering switches
+  mirrored about the axis, their drains on the columns under the PA and PB trunks (x = -1.71 and
+  +1.71 um, carried down on Metal4 from the input quad), their sources joined by the bit's
+  Metal3 TDk track, and the bit's inverter on the right: its NMOS beside the PB switch and its
+  PMOS in a well column along the right edge, whose ntap strip takes VDDA from the well stripe
+  above on a Metal4 trunk at x = 5.45 um. TRIMk runs on Metal3 across the band from its pin at
+  the left edge to the PA switch's gate and the inverter's gates; TRIMBk returns on Metal3 to the
+  PB switch's gate. A substrate tap stripe closes each band.
+- **Units.** 17 rows under the bands, each of 0.9 x 1 um fingers with the gate bar on top (VBN),
+  sources dropped to the row's Metal1 TS rail, drains on a Metal2 track over the row. Bit 6 has
+  8 rows of 8, bit 5 four, bit 4 two, bit 3 one, bit 2 one row of 4, and the middle row holds
+  bit 1 (2), bit 0 (1) and the balance unit on PB (1). Every row is centred on the axis, and the
+  rows are ordered 6 5 6 4 6 5 6 3 (1 0 H) 2 6 5 6 4 6 5 6 from the top, so each bit's centroid
+  and the balance row sit at the array's centre. VBN comes down on Metal4 from the tail's gate
+  bar and runs on Metal3 at the left of the rows, TS on Metal3 at the right; each bit's TDk has a
+  Metal4 trunk from its band to its lowest row.
+- **Source.** XMTS, two 4 um fingers at l = 1 um as in the tail, sits above the new bottom strip,
+  VSS outside, TS in the middle.
+
+In the extraction PA and PB carry 22.9 and 22.4 fF of wiring (12.5 fF before: the trunks now
+run down to the balance row), and the TDk nets 6.5, 5.5, 6.2, 6.8, 14.6, 20.2 and 24.3 fF for
+bits 0 to 6; VBN carries 97 fF of wiring. The TDk wiring does not scale with the bit's weight,
+and at mid-code the on switches put TD0..TD5 (60 fF) on PB against TD6 (24 fF) on PA. That
+imbalance is the open fault of this layout (Results).
 
 ## Rings and metal
 
@@ -54,6 +86,13 @@ along its length. In the extraction (`signoff extract signoff/comparator.toml co
 and PB carry 12.46 fF and 12.52 fF of wiring, XA and XB 5.68 fF and 5.73 fF.
 
 ## Results
+
+With the offset trim, from `signoff run signoff/comparator.toml` at commit fbc89b5: DRC has no
+error, LVS matches, the extraction passes and the dropped via is still caught, but comp_delay
+gives no value at any corner, since its 0.1 mV cases decide wrongly with the trim at mid-code
+(Design failures, section Offset trim), so the run ends SIGNOFF FAIL. The kit-rule check finds
+no violation. The figures below the trim are those of the core before it.
+
 
 From `signoff run signoff/comparator.toml` at commit e1b7c07: DRC has no error, LVS matches,
 the extraction (parasitics "c") passes, and the one row holds at all four corners.
