@@ -116,17 +116,21 @@ Each entry says what failed, why, and what fixed it.
   bits' and drain-induced barrier lowering did the rest. Fix: the switches of bits 4 to 6 are as
   wide as their current.
 - **Open: comp_delay's 0.1 mV cases decide wrongly with the trim at mid-code**, on the schematic
-  (the -0.1 mV case at tt) and on the extracted core (both signs, every corner). The switches
-  conduct in their linear region, so each bit's drain node (its units' drains, its track and its
-  trunk) loads PA or PB, and at mid-code PB takes bits 0 to 5 and PA only bit 6. The latch's
-  kickback then moves the two outputs apart by more than the 0.67 mV that 0.1 mV gives: on a
-  scratch copy of the schematic 3.5 fF more on PA makes both cases right (0.53 ns at tt) and 5 fF
-  turns the error to the other sign, while 30 fF more on both outputs alike changes nothing. On
-  the extracted core the drawn trunks put 60 fF of wiring on PB's side against 24 fF on PA's.
-  Cause: the bits' drain capacitances are not in proportion to their weights. Fix owed: drain
-  nodes in proportion to the weight, each row of units with its own switch pair next to it and
-  PA and PB run past the rows, so that every 8-unit row carries the same node; a decision-based
-  check of the step at code 63 to 64, which DC operating points do not see.
+  (the -0.1 mV case at tt) and on the extracted core (both 0.1 mV cases, every corner). The
+  switches conduct in their linear region, so each bit's drain node (its units' drains, its track
+  and its trunk) loads PA or PB, and at mid-code PB takes bits 0 to 5 and PA only bit 6. On a
+  scratch copy of the schematic 3.5 fF more on PA makes both cases right (0.53 ns at tt), 5 fF
+  turns the error to the other sign, and 30 fF more on both outputs alike changes nothing, so
+  there the latch's kickback on unequal outputs is the cause. On the extracted core the drawn
+  trunks put 60 fF of wiring on bits 0 to 5 against 24 fF on bit 6, more than the 22 fF of PA
+  and PB themselves, and 30 or 45 fF more on PA in a scratch copy of the extracted netlist makes
+  the -0.1 mV case right but the +0.1 and +1 mV cases wrong: the drain nodes are too large, not
+  only unequal. By the decision (the comp_offset bench's bisection at codes 63 and 64, nominal,
+  tt) the step there is 0.78 mV on the schematic and 0.43 mV extracted, against 0.33 mV from DC
+  operating points. Cause: drain nodes on PA and PB that are large and not in proportion to the
+  bits' weights. Fix owed: small drain nodes in proportion to the weight, each row of units with
+  its own switch pair beside it and PA and PB run past the rows, then comp_delay at every corner
+  and a decision-based check of the step at codes 63 and 64, which the DC trim bench cannot see.
 
 ## Capacitor array layout
 
