@@ -151,8 +151,8 @@ in signoff/pending.
 | `make bench-test` | runs the short tests of the benches' own measurements |
 | `make script-test` | tests the array's unit count and the over-range page writer on known answers and bad inputs |
 | `make array-units` | extracts the array and counts its cap_cmim devices on each net pair against the schematic, one device a unit |
-| `make rtl-test` | runs the logic's benches in Icarus: the control alone, the control inside the real-number model, and the reset test |
-| `make logic-flow` | takes the conversion control through the stock OpenROAD flow and prints its slack, route violations and power |
+| `make rtl-test` | runs the logic's benches in Icarus: the control alone with its calibration cases, the control inside the real-number model, the model's calibration, and the reset test |
+| `make logic-flow` | takes the conversion control through the stock OpenROAD flow and prints its slack, route violations and power, the power from a VCD of a calibration and 41 conversions |
 | `make test` | every build and test above, then the three sign-offs, signoff/bansar.toml, signoff/comparator.toml and signoff/cdac_array.toml (what CI runs) |
 | `make results` | writes the results table above from the last sign-off run |
 | `make crossings` | each block's shortest bench at the range crossings, once, outside CI (Range crossings) |
