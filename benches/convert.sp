@@ -76,9 +76,10 @@ VINN inn_src 0 pwl(0 {vcm - v0/2}
 .tran 100p {ts0 + 20*tconv + 12*tclk} 0 1n
 
 .control
-* trtol: XSPICE lowers it from 7 to 1 in a deck with A devices. At 3 every code stays the same
-* at tt, ss_cold and ff_hot; the excursion's peak moves 0.01 mV at tt and ss_cold, 0.43 mV at ff_hot.
-set xtrtol=3
+* trtol: XSPICE lowers it from 7 to 1 in a deck with A devices. At SPICE's own 7 every code is
+* the same as at 3 at every corner, and the excursion's peak, read from the time points, moves by
+* up to 0.63 mV (ff_hot) against a limit of 100 mV
+set xtrtol=7
 run
 let nconv = 21
 let vhalf = v(vdda)[0]/2

@@ -237,4 +237,7 @@ Each entry says what failed, why, and what fixed it.
   was the same at every corner, with 21 % fewer time points and 13 to 22 % less time, but the
   excursion's peak, read from the time points, went from 20.2415 to 20.1833 mV at tt, 17.266 to
   17.2666 mV at ss_cold, 17.2385 to 17.1793 mV at ss_hot and 37.1063 to 37.7319 mV at ff_hot.
-  Not kept: convert stays at 3.
+  Not kept at first. It was taken later, when the offset trim's devices and shifters made every
+  converter bench slower and CI needed the time: the codes decide convert's rows, and the
+  excursion's peak is read from the time points, so a move of 0.63 mV against its 100 mV limit
+  is the time step's, not the circuit's.
