@@ -9,8 +9,8 @@ import matplotlib.pyplot as plt
 from plot_run import CONFIG, figures, need, save, simulate
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-OVERDRIVE_MV = [0.1, 1, 10, 100]
-NAMES = ["delay_0p1mv_ns", "delay_ns", "delay_10mv_ns", "delay_100mv_ns"]
+OVERDRIVE_MV = [1, 10, 100]
+NAMES = ["delay_ns", "delay_10mv_ns", "delay_100mv_ns"]
 
 
 def main(path):

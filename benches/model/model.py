@@ -23,8 +23,9 @@ SINE_LEAD_NS = 100.0
 TRIM_BITS = 7
 # figures the bench keeps that are no parameter of the model
 BENCH_ONLY = {"dac_mid_term_v"}
-# overdrives of comp_delay's figures, V
-DELAY_FIGURES = [(1e-4, "delay_0p1mv_ns"), (1e-3, "delay_ns"), (1e-2, "delay_10mv_ns"), (1e-1, "delay_100mv_ns")]
+# overdrives of comp_delay's figures, V. Its 0.1 mV cases lie within the comparator's offset and
+# memory with the trim at mid-code, so the model carries the regeneration slope on below 1 mV.
+DELAY_FIGURES = [(1e-3, "delay_ns"), (1e-2, "delay_10mv_ns"), (1e-1, "delay_100mv_ns")]
 
 
 class BenchError(Exception):

@@ -82,7 +82,7 @@ noise draws.
 | vref_v | V | the corner's VREF, at which the weights were measured |
 | offset_v | V | benches/comp_offset.sp, bisection on the decision |
 | noise_v | V rms | benches/comp_noise.sp, an estimate from .noise of the preamplifier with the latch referred through its gain |
-| delay_od_v_N, delay_ns_N | V, ns | benches/comp_delay.sp at 0.1, 1, 10 and 100 mV after a 0.5 V opposite residue, the worse polarity |
+| delay_od_v_N, delay_ns_N | V, ns | benches/comp_delay.sp at 1, 10 and 100 mV after a 0.5 V opposite residue, the worse polarity; below 1 mV the model carries the regeneration slope on, since the 0.1 mV cases lie within the comparator's offset and memory with the trim at mid-code |
 | track_level_v_N, track_tau_ns_N | V, ns | benches/sampling.sp up to its tau fit: the charge-weighted delay of the sampled plates at nine input levels |
 | top_lag_ns | ns | benches/model/release.sp: both sides sampled as a conversion samples (TRST_L through the converter's level shifter, SMP half a clock later, then every plate driven to code 0 before the tops are read), twice held to give the gain and once on a ramp of 10 mV/ns a side through 0.5 V; the sample's lag behind TRST_L's VDD/2 crossing, less track_tau at 0.5 V |
 | cs_f | F | benches/model/cs.sp: the charge one side's top plate takes from a 0.6 V input ramp |
