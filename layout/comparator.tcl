@@ -364,31 +364,43 @@ vertical m4 4.9 $pdib_track $pdib_gate
 vertical m4 -4.9 $pdi_track $pdi_gate
 
 # ---------------------------------------------------------------- offset trim
-# Below the tail, inside the same ring: one band a bit (bit 6 at the top) with its two
-# steering switches mirrored about the axis, drains under the PA and PB trunks, and its
-# inverter on the right, PMOS in a well column along the right edge; then 17 unit rows,
-# each bit's fingers centred on the axis and its rows spread so that every bit's centroid
-# is the array's centre; then the trim source above the new bottom ring. Metal3 across in
-# the bands, Metal4 down: PA, PB, VBN, VDDA and one trunk a bit (TDk).
-set td_x {0 -0.6 0.6 2.4 -2.3 -2.9 -3.5}
-set switch_w {0.15 0.15 0.15 0.15 0.3 0.6 1.2}
+# Below the tail, inside the same ring: one band a bit, bit 6 at the top. Each band holds
+# the bit's two steering switches mirrored about the axis, drains on the PA and PB trunks
+# (Metal4 at x = -1.71 and +1.71), sources on the bit's short Metal3 TDk track, and its
+# inverter on the right, PMOS in a well column along the right edge; right under the band lie
+# the bit's own units, drains on a Metal2 track tied to TDk at both switch sources, so TDk
+# has no trunk. The units' sources go to a TS rail under each row and the TS trunk on the axis
+# (Metal4), their gate bars to the VBN trunk (Metal4 at the left); the trim source sits above
+# the bottom ring. Units are fingers at l = 1 um: 7.2 um wide from bit 3 up, in rows of four
+# with TDk on the two inner drain columns; single narrower fingers below.
+set switch_w {0.15 0.15 0.15 0.15 0.4 0.8 1.6}
+# unit rows of each bit: name, fingers, finger width
+set unit_rows(6) {{MU6A 4 7.2} {MU6B 4 7.2}}
+set unit_rows(5) {{MU5 4 7.2}}
+set unit_rows(4) {{MU4 2 7.2}}
+set unit_rows(3) {{MU3 1 7.2}}
+set unit_rows(2) {{MU2 1 5.0}}
+set unit_rows(1) {{MU1 1 3.2}}
+set unit_rows(0) {{MU0 1 1.9}}
 set nwell_left 3.885
 set nwell_right 5.91
 set ntap_x 5.45
-set y -1.6
-set band_top [expr {$y + 1.6}]
+set vbn_trunk -4.755
+set y -2.3
+set band_top -0.0
+set ts_top {}
 foreach k {6 5 4 3 2 1 0} {
     set w [lindex $switch_w $k]
     if {$w < 0.3} {set half 0.15; set gate_up 0.37; set column 0.285} else {
         set half [expr {$w/2}]; set gate_up [expr {$w/2+0.22}]; set column 0.255}
-    set xs [expr {1.71+$column}]
-    set source [expr {$xs+$column}]
+    # the pair's sources face each other across the axis, joined on Metal1 as TDk
+    set xs [expr {0.4+$column}]
+    set drain [expr {$xs+$column}]
     set trim_track [expr {$y+$gate_up+0.15}]
     set trimb_track [expr {$trim_track+0.48}]
     set pa_y [expr {$y-$half-0.45}]
     set td_y [expr {$pa_y-0.6}]
     set vss_y [expr {$td_y-0.6}]
-    set tx [lindex $td_x $k]
     # switches: A on PA, B on PB, gates TRIMk and TRIMBk
     device MSA$k sg13_lv_nmos $w 0.13 1 [expr {-$xs}] $y t {viasrc 0 viadrn 0}
     device MSB$k sg13_lv_nmos $w 0.13 1 $xs $y t {viasrc 0 viadrn 0}
@@ -396,9 +408,10 @@ foreach k {6 5 4 3 2 1 0} {
     device MIN$k sg13_lv_nmos 0.15 0.13 1 3.1 $y t
     device MIP$k sg13_lv_pmos 0.3 0.13 1 4.6 $y t
     # gates
-    foreach x [list [expr {-$xs}] $xs] {gate $x [expr {$y+$gate_up}] 1; pad m2 $x $trim_track}
+    foreach x [list [expr {-$xs}] $xs] {gate $x [expr {$y+$gate_up}] 1}
+    pad m2 [expr {-$xs}] $trim_track
     via 2 [expr {-$xs}] $trim_track
-    vertical m2 $xs $trim_track $trimb_track
+    vertical m2 $xs [expr {$y+$gate_up+0.15}] $trimb_track
     via 2 $xs $trimb_track
     foreach x {3.1 4.6} {
         gate $x [expr {$y+0.37}] 1
@@ -408,15 +421,17 @@ foreach k {6 5 4 3 2 1 0} {
     }
     horizontal m3 -6.35 4.6 $trim_track
     horizontal m3 $xs 3.8 $trimb_track
-    # drains onto the PA and PB trunks, sources onto the TDk track and its trunk
+    # drains onto the PA and PB trunks by equal Metal3 jogs
     foreach sign {-1 1} {
-        drop [expr {1.71*$sign}] $pa_y $y
-        stack [expr {1.71*$sign}] $pa_y 1 4
-        drop [expr {$source*$sign}] $td_y $y
-        stack [expr {$source*$sign}] $td_y 1 3
+        drop [expr {$drain*$sign}] $pa_y $y
+        stack [expr {$drain*$sign}] $pa_y 1 3
+        horizontal m3 [expr {$drain*$sign}] [expr {1.71*$sign}] $pa_y
+        via 3 [expr {1.71*$sign}] $pa_y
     }
-    horizontal m3 [expr {min($tx, -$source)}] [expr {max($tx, $source)}] $td_y
-    via 3 $tx $td_y
+    # TDk: sources joined over the gap, down the axis on Metal1 and Metal2 to the units
+    rect m1 -0.4 [expr {$y-$half-0.2}] 0.4 [expr {$y+0.1}]
+    drop 0 $td_y $y
+    via 1 0 $td_y
     # inverter output: drains on Metal3 under the row, up to the TRIMBk track on Metal2
     foreach x {2.815 4.345} {
         drop $x $pa_y $y
@@ -431,10 +446,59 @@ foreach k {6 5 4 3 2 1 0} {
     rect m1 4.855 [expr {$y-0.1}] $ntap_x [expr {$y+0.1}]
     tap p [expr {-$ring_x}] $vss_y 3.5 $vss_y
     set trim_y($k) $trim_track
-    set band_td($k) $td_y
-    set y [expr {$vss_y-0.6-0.82-0.28}]
+    # the bit's units, gate bar on top (VBN), sources down to the row's TS rail
+    set top $vss_y
+    foreach row $unit_rows($k) {
+        lassign $row name nf uw
+        set yr [expr {$top-0.6-$uw/2-0.3}]
+        set gate_y [expr {$yr+$uw/2+0.22}]
+        set ts_y [expr {$yr-$uw/2-0.3}]
+        if {$k == 0} {
+            # bit 0 left, the balance unit on PB right: TD0, TS | TS, PB
+            device $name sg13_lv_nmos $uw 1 1 -1.38 $yr t {viasrc 0 viadrn 0}
+            device MUH sg13_lv_nmos $uw 1 1 1.38 $yr t {viasrc 0 viadrn 0}
+            set td_cols {-2.07}
+            set ts_cols {-0.69 0.69}
+            set bar_right 2.07
+            stack 2.07 $yr 1 3
+            rect m3 1.56 [expr {$yr-0.19}] 2.26 [expr {$yr+0.19}]
+            via 3 1.71 $yr
+            set pa_bottom $yr
+        } else {
+            device $name sg13_lv_nmos $uw 1 $nf 0 $yr t {viasrc 0 viadrn 0}
+            switch $nf {
+                4 {set td_cols {-1.38 1.38}; set ts_cols {-2.76 0 2.76}}
+                2 {set td_cols {0}; set ts_cols {-1.38 1.38}}
+                1 {set td_cols {0.69}; set ts_cols {-0.69}}
+            }
+            set bar_right [expr {0.69*$nf}]
+        }
+        # drains: Metal2 over the row, up to the switch sources
+        foreach x $td_cols {via 1 $x $yr}
+        horizontal m2 [expr {min(0, [lindex $td_cols 0])}] [expr {max(0, [lindex $td_cols end])}] $yr
+        if {$name eq "MU6B"} {
+            # bit 6's second row: past the first row's TS via on the axis
+            foreach x {-1.38 1.38} {vertical m2 $x $td_row $yr}
+        } else {
+            vertical m2 0 $td_y $yr
+        }
+        set td_row $yr
+        # gate bar out to the VBN trunk
+        rect m1 -4.905 [expr {$gate_y-0.08}] $bar_right [expr {$gate_y+0.08}]
+        rect m1 [expr {$vbn_trunk-0.15}] [expr {$gate_y-0.15}] [expr {$vbn_trunk+0.15}] [expr {$gate_y+0.15}]
+        stack $vbn_trunk $gate_y 1 4
+        # sources to the TS rail and the TS trunk on the axis
+        foreach x $ts_cols {drop $x $ts_y [expr {$yr-$uw/2+0.15}]}
+        rect m1 [expr {min(0, [lindex $ts_cols 0])-0.13}] [expr {$ts_y-0.1}] \
+            [expr {max(0, [lindex $ts_cols end])+0.13}] [expr {$ts_y+0.1}]
+        stack 0 $ts_y 1 4
+        if {$ts_top eq {}} {set ts_top $ts_y}
+        set top $ts_y
+    }
+    set y [expr {$top-0.1-1.7}]
 }
-set band_bottom [expr {$vss_y-0.4}]
+set last_ts $top
+set band_bottom [expr {$last_ts-0.4}]
 rect nwell $nwell_left $band_bottom $nwell_right [expr {$band_top-1.0}]
 tap n $ntap_x [expr {$band_bottom+0.3}] $ntap_x [expr {$band_top-1.3}]
 stack $ntap_x [expr {$band_top-1.6}] 1 4
@@ -442,89 +506,21 @@ stack $ntap_x [expr {$band_top-1.6}] 1 4
 rect m1 5.25 [expr {$well_stripe-0.2}] 5.6 [expr {$well_stripe+0.2}]
 stack $ntap_x $well_stripe 1 4
 vertical m4 $ntap_x [expr {$band_top-1.6}] $well_stripe
-
-# unit rows: 8 fingers of 0.9 x 1 um, gate bar on top (VBN), sources down to the row's TS
-# rail, drains on a Metal2 track over the row; rows of bits 2, and of 1, 0 and the balance
-# unit, in the middle
-set row_pitch 1.9
-set rows {6 5 6 4 6 5 6 3 10 2 6 5 6 4 6 5 6}
-set row_top [expr {$vss_y-1.3}]
-set vbn_trunk -4.755
-set ts_trunk 4.83
-set r 0
-foreach bit $rows {
-    set yr [expr {$row_top-$r*$row_pitch}]
-    set ts_y [expr {$yr-0.75}]
-    if {$bit == 10} {
-        # bit 1 (2 fingers), bit 0 (1) and the balance unit on PB (1)
-        device MU1 sg13_lv_nmos 0.9 1 2 -1.38 $yr t {viasrc 0 viadrn 0}
-        device MU0 sg13_lv_nmos 0.9 1 1 2.07 $yr t {viasrc 0 viadrn 0}
-        device MUH sg13_lv_nmos 0.9 1 1 4.83 $yr t {viasrc 0 viadrn 0}
-        set sources {-2.76 0 1.38 5.52}
-        set bar_right 5.52
-        via 1 -1.38 $yr
-        horizontal m2 -1.38 [lindex $td_x 1] $yr
-        stack [lindex $td_x 1] $yr 2 4
-        via 1 2.76 $yr
-        horizontal m2 [lindex $td_x 0] 2.76 $yr
-        stack [lindex $td_x 0] $yr 2 4
-        via 1 4.14 $yr
-        pad m2 4.14 $yr
-        stack 4.14 $yr 2 3
-        horizontal m3 1.71 4.14 $yr
-        via 3 1.71 $yr
-        set balance_y $yr
-    } elseif {$bit == 2} {
-        device MU2 sg13_lv_nmos 0.9 1 4 0 $yr t {viasrc 0 viadrn 0}
-        set sources {-2.76 0 2.76}
-        set bar_right 2.76
-        foreach x {-1.38 1.38} {via 1 $x $yr}
-        horizontal m2 -1.38 1.38 $yr
-        stack [lindex $td_x 2] $yr 2 4
-    } else {
-        device MU${bit}_$r sg13_lv_nmos 0.9 1 8 0 $yr t {viasrc 0 viadrn 0}
-        set sources {-5.52 -2.76 0 2.76 5.52}
-        set bar_right 5.52
-        foreach x {-4.14 -1.38 1.38 4.14} {via 1 $x $yr}
-        horizontal m2 -4.14 4.14 $yr
-        stack [lindex $td_x $bit] $yr 2 4
-        set td_low($bit) $yr
-    }
-    if {$bit == 2} {set td_low(2) $yr}
-    if {$bit == 10} {set td_low(1) $yr; set td_low(0) $yr}
-    # gate bar out to the VBN trunk
-    rect m1 -4.905 [expr {$yr+0.59}] $bar_right [expr {$yr+0.75}]
-    rect m1 [expr {$vbn_trunk-0.15}] [expr {$yr+0.52}] [expr {$vbn_trunk+0.15}] [expr {$yr+0.82}]
-    stack $vbn_trunk [expr {$yr+0.67}] 1 3
-    # sources to the TS rail and the TS trunk
-    foreach x $sources {drop $x $ts_y [expr {$yr-0.3}]}
-    rect m1 -5.65 [expr {$ts_y-0.1}] 5.65 [expr {$ts_y+0.1}]
-    stack $ts_trunk $ts_y 1 3
-    incr r
-}
-set last_row [expr {$row_top-($r-1)*$row_pitch}]
-# trunks: TDk from its band to its lowest row, VBN from the tail, PA and PB to the balance row
-foreach k {6 5 4 3 2 1 0} {
-    vertical m4 [lindex $td_x $k] $td_low($k) $band_td($k)
-}
-vertical m4 $vbn_trunk [expr {$row_top+0.67}] $vbn_via
-via 3 $vbn_trunk [expr {$row_top+0.67}]
-vertical m4 -1.71 $balance_y $trunk_bottom
-vertical m4 1.71 $balance_y $trunk_bottom
+# PA and PB: two equal trunks from the quad to the lowest row
+vertical m4 -1.71 $pa_bottom $trunk_bottom
+vertical m4 1.71 $pa_bottom $trunk_bottom
 
 # trim source: two 4 um fingers at the tail's length, VSS outside, TS in the middle
-set source_y [expr {$last_row-0.75-0.2-0.18-2.32-0.1}]
+set source_y [expr {$last_ts-0.2-0.18-2.32-0.1}]
 set ring_low [expr {$source_y-3.3}]
 device MTS sg13_lv_nmos 4 1 2 0 $source_y t
 foreach x {-1.38 1.38} {drop $x $ring_low [expr {$source_y-1.9}]}
 rect m1 -4.905 [expr {$source_y+2.115}] -1.38 [expr {$source_y+2.32}]
-stack $vbn_trunk [expr {$source_y+2.22}] 1 3
-vertical m3 $vbn_trunk [expr {$source_y+2.22}] [expr {$row_top+0.67}]
+stack $vbn_trunk [expr {$source_y+2.22}] 1 4
+vertical m4 $vbn_trunk [expr {$source_y+2.22}] $vbn_via
 drop 0 [expr {$source_y-2.75}] [expr {$source_y-1.9}]
-via 1 0 [expr {$source_y-2.6}]
-horizontal m2 0 $ts_trunk [expr {$source_y-2.6}]
-via 2 $ts_trunk [expr {$source_y-2.6}]
-vertical m3 $ts_trunk [expr {$source_y-2.6}] [expr {$row_top-0.75}]
+stack 0 [expr {$source_y-2.6}] 1 4
+vertical m4 0 [expr {$source_y-2.6}] $ts_top
 # ring round the trim
 tap p [expr {-$ring_x}] $ring_low $ring_x $ring_low
 tap p [expr {-$ring_x}] [expr {$ring_low-0.22}] [expr {-$ring_x}] 0.22

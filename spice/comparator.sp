@@ -41,25 +41,30 @@ XMUB PB PDIB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 * so the difference is (2 code - 128) Iu and mid-code (64) adds no offset
 * trim source: one tail unit's geometry sets the 127 units' total, so the step tracks the tail
 XMTS TS VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2    $ two tail fingers: 4.3 uA at tt, a step of 0.25 mV at ss_cold for a 14 mV range
-* units w=0.9u l=1u (0.9 um2): the widest, shortest unit under 1 um2, so the units barely set the total
-XMU6 TD6 VBN TS VSS sg13_lv_nmos w=57.6u l=1u ng=64
-XMU5 TD5 VBN TS VSS sg13_lv_nmos w=28.8u l=1u ng=32
-XMU4 TD4 VBN TS VSS sg13_lv_nmos w=14.4u l=1u ng=16
-XMU3 TD3 VBN TS VSS sg13_lv_nmos w=7.2u l=1u ng=8
-XMU2 TD2 VBN TS VSS sg13_lv_nmos w=3.6u l=1u ng=4
-XMU1 TD1 VBN TS VSS sg13_lv_nmos w=1.8u l=1u ng=2
-XMU0 TD0 VBN TS VSS sg13_lv_nmos w=0.9u l=1u ng=1
-XMUH PB VBN TS VSS sg13_lv_nmos w=0.9u l=1u ng=1     $ balance: half a step at mid-code would fail comp_delay's 0.1 mV case
+* units l=1u on TS, each bit one block right under its switch pair; one device a finger in the extraction,
+* so bits 3 to 6 are fingers of eight units' width. Subthreshold narrow fingers carry less a um, so bits 0 to 2
+* and the balance unit are wider than their share (the trim bench's weights at every corner)
+XMU6A TD6 VBN TS VSS sg13_lv_nmos w=28.8u l=1u ng=4  $ 4 fingers of 7.2u, TD6 on the two inner drain columns
+XMU6B TD6 VBN TS VSS sg13_lv_nmos w=28.8u l=1u ng=4  $ second row, right under the first
+XMU5 TD5 VBN TS VSS sg13_lv_nmos w=28.8u l=1u ng=4   $ 4 fingers of 7.2u
+XMU4 TD4 VBN TS VSS sg13_lv_nmos w=14.4u l=1u ng=2   $ 2 fingers of 7.2u
+XMU3 TD3 VBN TS VSS sg13_lv_nmos w=7.2u l=1u ng=1    $ one finger of 7.2u
+XMU2 TD2 VBN TS VSS sg13_lv_nmos w=5.0u l=1u ng=1    $ four units: 3.6u gives 2.2 to 2.9 at the corners, 5.0u 4.1 to 4.9
+XMU1 TD1 VBN TS VSS sg13_lv_nmos w=3.2u l=1u ng=1    $ two units: 1.8u gives 0.7 to 1.2, 3.2u 2.0 to 2.4
+XMU0 TD0 VBN TS VSS sg13_lv_nmos w=1.9u l=1u ng=1    $ one unit: 0.9u gives 0.26 to 0.62, 1.9u 0.78 to 1.3
+XMUH PB VBN TS VSS sg13_lv_nmos w=1.9u l=1u ng=1     $ balance, as bit 0: half a step at mid-code would fail comp_delay's 0.1 mV case
 
-* steering switches at minimum length, from bit 4 up as wide as the bit's current, so each drops about the
-* same and every unit sees the same drain voltage; their drain junctions load PA and PB
-XMSA6 PA TRIM6 TD6 VSS sg13_lv_nmos w=1.2u l=0.13u
-XMSB6 PB TRIMB6 TD6 VSS sg13_lv_nmos w=1.2u l=0.13u
-XMSA5 PA TRIM5 TD5 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMSB5 PB TRIMB5 TD5 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMSA4 PA TRIM4 TD4 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMSB4 PB TRIMB4 TD4 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMSA3 PA TRIM3 TD3 VSS sg13_lv_nmos w=0.15u l=0.13u
+* steering switches at minimum length; bits 4 to 6 at 0.73 um a uA, so their switches drop alike and their units
+* see the same drain voltage (at 0.55 um a uA for bits 4 and 5 they were 1 % light against bit 6); bits 0 to 3 at
+* minimum width. At mid-code bit 6's pair (1.6u) on PA faces bits 0 to 5's (1.8u together) on PB; the drain
+* junctions load PA and PB alike at every code
+XMSA6 PA TRIM6 TD6 VSS sg13_lv_nmos w=1.6u l=0.13u   $ 2.2 uA
+XMSB6 PB TRIMB6 TD6 VSS sg13_lv_nmos w=1.6u l=0.13u
+XMSA5 PA TRIM5 TD5 VSS sg13_lv_nmos w=0.8u l=0.13u   $ 1.1 uA
+XMSB5 PB TRIMB5 TD5 VSS sg13_lv_nmos w=0.8u l=0.13u
+XMSA4 PA TRIM4 TD4 VSS sg13_lv_nmos w=0.4u l=0.13u   $ 0.55 uA
+XMSB4 PB TRIMB4 TD4 VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSA3 PA TRIM3 TD3 VSS sg13_lv_nmos w=0.15u l=0.13u  $ bits 0 to 3 at minimum width
 XMSB3 PB TRIMB3 TD3 VSS sg13_lv_nmos w=0.15u l=0.13u
 XMSA2 PA TRIM2 TD2 VSS sg13_lv_nmos w=0.15u l=0.13u
 XMSB2 PB TRIMB2 TD2 VSS sg13_lv_nmos w=0.15u l=0.13u
