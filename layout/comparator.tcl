@@ -365,14 +365,15 @@ vertical m4 -4.9 $pdi_track $pdi_gate
 
 # ---------------------------------------------------------------- offset trim
 # Below the tail, inside the same ring: one band a bit, bit 6 at the top. Each band holds
-# the bit's two steering switches mirrored about the axis, drains on the PA and PB trunks
-# (Metal4 at x = -1.71 and +1.71), sources on the bit's short Metal3 TDk track, and its
-# inverter on the right, PMOS in a well column along the right edge; right under the band lie
-# the bit's own units, drains on a Metal2 track tied to TDk at both switch sources, so TDk
-# has no trunk. The units' sources go to a TS rail under each row and the TS trunk on the axis
-# (Metal4), their gate bars to the VBN trunk (Metal4 at the left); the trim source sits above
-# the bottom ring. Units are fingers at l = 1 um: 7.2 um wide from bit 3 up, in rows of four
-# with TDk on the two inner drain columns; single narrower fingers below.
+# the bit's two steering switches either side of the axis, sources facing each other and
+# joined on Metal1 as TDk, drains out to the PA and PB trunks (Metal4 at x = -1.71 and +1.71)
+# by equal Metal3 jogs, and its inverter on the right, PMOS in a well column along the right
+# edge; right under the band lie the bit's own units, drains on a Metal2 track that TDk
+# reaches down the axis, so TDk has no trunk. The units' sources go to a TS rail under each
+# row and the TS trunk on the axis (Metal4), their gate bars to the VBN trunk (Metal4 at the
+# left); the trim source sits above the bottom ring. Units are fingers at l = 1 um: 7.2 um wide
+# from bit 3 up, in rows of four with TDk on the two inner drain columns; single narrower
+# fingers below.
 set switch_w {0.15 0.15 0.15 0.15 0.4 0.8 1.6}
 # unit rows of each bit: name, fingers, finger width
 set unit_rows(6) {{MU6A 4 7.2} {MU6B 4 7.2}}

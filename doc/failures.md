@@ -115,22 +115,49 @@ Each entry says what failed, why, and what fixed it.
   its switch dropped 94 mV with 2.2 uA, so its units saw a lower drain voltage than the other
   bits' and drain-induced barrier lowering did the rest. Fix: the switches of bits 4 to 6 are as
   wide as their current.
-- **Open: comp_delay's 0.1 mV cases decide wrongly with the trim at mid-code**, on the schematic
-  (the -0.1 mV case at tt) and on the extracted core (both 0.1 mV cases, every corner). The
-  switches conduct in their linear region, so each bit's drain node (its units' drains, its track
-  and its trunk) loads PA or PB, and at mid-code PB takes bits 0 to 5 and PA only bit 6. On a
-  scratch copy of the schematic 3.5 fF more on PA makes both cases right (0.53 ns at tt), 5 fF
-  turns the error to the other sign, and 30 fF more on both outputs alike changes nothing, so
-  there the latch's kickback on unequal outputs is the cause. On the extracted core the drawn
-  trunks put 60 fF of wiring on bits 0 to 5 against 24 fF on bit 6, more than the 22 fF of PA
-  and PB themselves, and 30 or 45 fF more on PA in a scratch copy of the extracted netlist makes
-  the -0.1 mV case right but the +0.1 and +1 mV cases wrong: the drain nodes are too large, not
-  only unequal. By the decision (the comp_offset bench's bisection at codes 63 and 64, nominal,
-  tt) the step there is 0.78 mV on the schematic and 0.43 mV extracted, against 0.33 mV from DC
-  operating points. Cause: drain nodes on PA and PB that are large and not in proportion to the
-  bits' weights. Fix owed: small drain nodes in proportion to the weight, each row of units with
-  its own switch pair beside it and PA and PB run past the rows, then comp_delay at every corner
-  and a decision-based check of the step at codes 63 and 64, which the DC trim bench cannot see.
+- **Each bit's drain node hung on PA or PB by a long trunk.** With the units spread over 17 rows
+  for common centroid, each bit's drain node TDk ran on a Metal4 trunk from its switches to its
+  lowest row, so at mid-code PB took 60 fF of wiring (bits 0 to 5) against 24 fF on PA (bit 6),
+  and the extracted core had 205 devices, one a 0.9 um finger. Fix: each bit's units form one
+  block right under its own switch pair, whose sources face each other across the axis and join
+  on Metal1, so TDk is the pair's sources, a short drop and the block's Metal2 track (1.1 to
+  6.6 fF of wiring for bits 0 to 6); PA and PB are two equal Metal4 trunks past the blocks; units
+  from bit 3 up are 7.2 um fingers, so the extracted core has 92 devices (Comparator layout,
+  section Offset trim).
+- **Narrow single fingers were light.** In weak inversion a 0.9 um finger carried 0.26 to 0.62
+  of its share against 7.2 um fingers, a 3.6 um one 0.56 to 0.73, so bits 0 to 2 failed the trim
+  bench's weight check at three corners. Fix: bits 2, 1 and 0 and the balance unit are 5.0, 3.2,
+  1.9 and 1.9 um wide, and bits 4 and 5's switches are as wide a uA as bit 6's (at 0.55 um a uA
+  they were 1 % light against bit 6, which set the widest step at ss_cold to 0.67 mV).
+- **Open: comp_delay's 0.1 mV cases still decide wrongly with the trim at mid-code**, on the
+  schematic and on the extracted core at every corner (commit 5d89888), for three causes that
+  scratch runs at tt separate:
+  - *The drain nodes slow the preamplifier.* The 0.5 V residue before each case puts 720 mV on
+    PA - PB, and 19 ns later 1.5 mV of it is left (0.23 mV at the input), against none with the
+    trim's devices and their nodes taken out of a scratch copy of the extracted netlist (PA's and
+    PB's wiring kept): the
+    differential time constant rises from 1.8 to 2.9 ns (comp_noise's pre_rc_ns is 3.10 ns at
+    tt). Each bit's drain node is its units' drains and gate overlap, and it rides on PA or PB
+    through a switch in its linear region; bit 6's alone is 57.6 um of unit width on PA. Dropping
+    the drain nodes' wiring in a scratch copy cuts the residue by a third, zero drain junctions
+    by a tenth; 8 fF more on both outputs raises it by 60 %. Switches wide enough for a balance of
+    switch junctions at one density (2.4, 1.2 and 0.6 um for bits 6, 5 and 4) raised it from 1.4
+    to 2.1 mV.
+  - *Mid-code is not balanced in DC at every corner.* The narrow fingers' share moves with the
+    corner, so mid-code sits at -0.09, +0.15, -0.12 and -0.30 mV at tt, ss_cold, ss_hot and
+    ff_hot (half of bit 6's weight less those of bits 0 to 5 and the balance unit, from the trim
+    bench). Fingers of 7.2 um in series
+    for the small bits do not help: eight in series carry 0.6 to 0.7 of a unit.
+  - *The latch's kickback still sees the code.* By the decision (comp_offset's bisection, nominal
+    devices, tt) mid-code sits at -0.215 mV on the extracted core, against -0.10 mV from DC.
+    Codes 63 and 64 decide at +0.137 and -0.215 mV extracted (a step of 0.35 mV) and +0.254 and
+    -0.293 mV on the schematic (0.55 mV), against 0.16 mV from DC operating points.
+
+  Fix owed: drain nodes that do not load PA and PB (the units behind a cascode held at a bias
+  below VDDA, so PA and PB see only its drains; switches of minimum width and long length as
+  cascodes made the residue 12 mV in a scratch copy, since a drain node that leaves saturation
+  recovers only by the units' current), or a preamplifier that settles faster, and units whose
+  weights track over the corners to better than a tenth of a step.
 
 ## Capacitor array layout
 

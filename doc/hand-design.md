@@ -174,49 +174,60 @@ kit's model on VBN, drains at 0.6 V, give these currents for w = 0.15 um:
 The narrow units are weak at ss and strong at ff against the tail's wide units (the spread
 comes from the process corner, ss_cold and ss_hot alike), and 44 nA is already twice the unit
 current wanted. The wide units track but carry ten times too much. So the units do not set
-the current: all 128 share one source node TS, and one device of the tail's geometry (XMTS, two
-4 um fingers at l = 1 um) carries their total from TS to VSS. The units (w = 0.9 um, l = 1 um,
-0.9 um2) are strong against it, so TS settles at 60 to 120 mV and XMTS runs with little VDS;
-the total then follows XMTS, which tracks the tail, and the units only divide it, in proportion
-to their count. With two 3 um fingers the step was 0.166 mV at ss_cold (range 9.6 mV); with two
-4 um fingers (4.3 uA at tt, Iu = 33 nA) the trim bench gives, on the schematic (`signoff sim
+the current: all units share one source node TS, and one device of the tail's geometry (XMTS, two
+4 um fingers at l = 1 um) carries their total from TS to VSS. The units (l = 1 um) are strong
+against it, so TS settles at 60 to 120 mV and XMTS runs with little VDS; the total then follows
+XMTS, which tracks the tail, and the units only divide it, in proportion to their width. Magic
+extracts one device a finger, so bits 3 to 6 are fingers of 7.2 um (eight units' width: bit 3
+one finger, bit 4 two, bit 5 four, bit 6 eight) and bits 2, 1 and 0 and the balance unit single
+fingers. In weak inversion a narrow finger carries less a um than a wide one, and by a share that
+moves with the corner: against the 7.2 um fingers a 0.9 um finger carries 0.26 to 0.62 of a unit
+and a 3.6 um one 2.2 to 2.9 units over the four corners. Bits 2, 1 and 0 and the balance unit are
+therefore 5.0, 3.2, 1.9 and 1.9 um wide, chosen on the trim bench so that every widest step stays
+under 0.5 mV. With two 3 um fingers in XMTS the step was 0.166 mV at ss_cold (range 9.6 mV); with
+two 4 um fingers (4.3 uA at tt) the trim bench gives, on the schematic (`signoff sim
 signoff/bansar.toml trim --schematic`) and on the extracted core (`signoff sim
-signoff/bansar.toml trim`):
+signoff/bansar.toml trim`), at commit 5d89888:
 
-| corner | step (mV) | widest step (mV), schematic and extracted | range (mV) | preamp gain |
-|---|---|---|---|---|
-| tt | 0.301 | 0.325, 0.325 | 18.61 | 6.65 |
-| ss_cold | 0.236 | 0.334, 0.335 | 14.36 | 6.95 |
-| ss_hot | 0.357 | 0.424, 0.425 | 22.02 | 5.69 |
-| ff_hot | 0.366 | 0.366, 0.366 | 22.73 | 6.39 |
+| corner | bit 0 (mV) | bit 3 / 8 (mV) | widest step (mV), schematic and extracted | range (mV), extracted | preamp gain |
+|---|---|---|---|---|---|
+| tt | 0.334 | 0.307 | 0.352, 0.352 | 19.53 | 6.59 |
+| ss_cold | 0.198 | 0.247 | 0.494, 0.495 | 15.52 | 6.87 |
+| ss_hot | 0.405 | 0.367 | 0.435, 0.436 | 23.43 | 5.62 |
+| ff_hot | 0.480 | 0.366 | 0.480, 0.480 | 23.36 | 6.35 |
 
-The widest step is the step at code 63 to 64 wherever it exceeds one step: bit 6 carries a
-little more than the 63 units below it and the balance unit. The bench reads the trim from DC
+The widest step is bit 1 less bit 0 at tt and ss_hot and bit 0 alone at ff_hot, where the
+narrow fingers are strong, and code 63 to 64 at ss_cold, where they are weak; the widths leave
+0.005 to 0.15 mV of margin to 0.5 mV, so the narrow-width effect takes most of the room the two
+rows leave. It also unbalances mid-code: half of bit 6's weight less those of bits 0 to 5 and the
+balance unit puts mid-code at -0.09, +0.15, -0.12 and -0.30 mV at tt, ss_cold, ss_hot and ff_hot,
+more than comp_delay's 0.1 mV case allows (Design failures, section Offset trim). The bench reads the trim from DC
 operating points, which do not see the latch. By the decision (the comp_offset bench's
-bisection, nominal devices, at codes 63 and 64 at tt) the same step is 0.78 mV on the schematic
-and 0.43 mV on the extracted core, since the bits' drain nodes load PA and PB through the on
-switches and move the latch's kickback with the code (Design failures, section Offset trim).
+bisection, nominal devices, tt) codes 63 and 64 decide at +0.137 and -0.215 mV on the extracted
+core, a step of 0.35 mV, and at +0.254 and -0.293 mV on the schematic, 0.55 mV, against 0.16 mV
+from DC operating points (0.43 and 0.78 mV with the earlier layout): the bits' drain nodes ride
+on PA and PB through the on switches and still move the latch's kickback with the code.
 
 The step at tt is 0.30 mV rather than 0.2 mV because ss_cold sets it: 0.2 mV at tt would leave
 ss_cold a range of 9 to 10 mV. The trim's 4.3 uA passes through the loads as well and takes
 about 9 % off the preamplifier's gain (7.29 to 6.65 at tt).
 
 The steering switches are NMOS at minimum length with their gates at VDDA or VSS. At minimum
-width bit 6's switch dropped 94 mV with 2.2 uA, so bit 6's units saw a lower drain voltage than
-the other bits', and the units' drain-induced barrier lowering left bit 6 1.3 units light:
-mid-code was 0.40 mV towards INN at tt. The switches of bits 4, 5 and 6 are therefore as wide as
-their current (0.3, 0.6 and 1.2 um); mid-code is then within 0.005 mV of balance at tt and
-0.03 mV at ss_cold and ff_hot. The complements come from minimum inverters on VDDA.
+width bit 6's switch dropped 94 mV with 2.2 uA, so bit 6's units saw a lower drain voltage than the
+other bits', and the units' drain-induced barrier lowering left bit 6 1.3 units light: mid-code was
+0.40 mV towards INN at tt. The switches of bits 4, 5 and 6 are therefore 0.73 um a uA (0.4, 0.8
+and 1.6 um): at 0.55 um a uA for bits 4 and 5 against 0.68 for bit 6 they were 1 % light, which
+set the widest step at ss_cold to 0.67 mV. Bits 0 to 3 keep minimum width. At mid-code bit 6's
+on switch and its pair's sources (1.6 um) sit on PA against bits 0 to 5's (1.8 um together) on
+PB, and the drains load PA and PB alike at every code. An exact balance at one density (2.4, 1.2
+and 0.6 um) added so much to the drain nodes that the preamplifier's residue after comp_delay's
+0.5 V step grew from 1.4 to 2.1 mV. The complements come from minimum inverters on VDDA.
 
-VBN carries 123 um2 more gate (128 units and XMTS), in weak inversion; bias_settle on the
-extracted core is 228.8 ns at ss_hot, against 215.0 ns before (limit 300 ns). One unit's
-threshold sigma is 3.9 mV um / sqrt(0.9 um2) = 4.1 mV, about 10 % of its current at a gm/Id near
-25 /V, and each finger of the extracted core draws its own mismatch, so the step from code 63 to
-64 moves by about 1.1 units (0.35 mV at tt) from sample to sample. Over 30 fixed-seed samples at
-tt on the extracted core (`signoff sim signoff/bansar.toml trim --corner tt --samples 30`) the
-range is at least 17.6 mV in every sample, but the widest step has a median of 0.48 mV and
-reaches 1.32 mV, over the row's 0.5 mV in 14 samples. Units under the 1 um2 bound of the design
-review (Q1) leave that much gap between codes 63 and 64 in a mismatch sample.
+VBN carries 128 um2 more gate (the units' 120 um of width at l = 1 um and XMTS), in weak
+inversion; bias_settle on the extracted core is 227.5 ns at ss_hot at commit 5d89888, against
+215.0 ns before the trim (limit 300 ns). A 7.2 um finger's threshold sigma is 3.9 mV um /
+sqrt(7.2 um2) = 1.45 mV, so bits 3 to 6 match better than the 0.9 um units did, and the narrow
+fingers of bits 0 to 2 carry their own draws.
 
 ## Sizes
 
@@ -234,8 +245,9 @@ review (Q1) leave that much gap between codes 63 and 64 in a mismatch sample.
 | buffer | 0.5/0.13 N, 1/0.13 P | drives the SR latch; few ps |
 | XMUA, XMUB, XMVB, PD inverter | 0.15 to 0.3 wide, minimum length | power-down levels |
 | XMTS | 8/1 (2 fingers) | trim source, the tail's geometry so the step tracks the tail |
-| XMU0..XMU6, XMUH | 2^k fingers of 0.9/1, one more on PB | trim units: 0.9 um2 under the 1 um2 bound, strong against XMTS |
-| XMSA/XMSB k | 0.15/0.13, bits 4 to 6 0.3, 0.6, 1.2/0.13 | steering switches; width in proportion to the current from bit 4 |
+| XMU6A/B, XMU5, XMU4, XMU3 | 7.2/1 fingers: 8, 4, 2, 1 | trim units of bits 6 to 3, eight units a finger: one extracted device a finger |
+| XMU2, XMU1, XMU0, XMUH | 5.0, 3.2, 1.9, 1.9/1 | bits 2 to 0 and the balance unit on PB: wider than their share for the narrow-width effect |
+| XMSA/XMSB k | 0.15/0.13, bits 4 to 6 0.4, 0.8, 1.6/0.13 | steering switches; bits 4 to 6 at one width a uA |
 | XMIP, XMIN k | 0.3/0.13 P, 0.15/0.13 N | TRIM complements |
 | bias unit | 4/1 NMOS at 2.5 uA, 4/1 PMOS at 5 uA | weak inversion for tail headroom |
 | XMCM | 0.95/1 | VCMT = 0.60 V at tt |

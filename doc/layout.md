@@ -3,8 +3,8 @@
 The comparator core (spice/comparator.sp) is drawn by layout/comparator.tcl, a Magic script
 that places the kit's device generators (`sg13g2::sg13_lv_nmos_draw`, `sg13_lv_pmos_draw`) and
 wires them with rectangles and the kit's via procedures. There is no router: each wire and via
-is written out. The cell is 13.44 um by 103.75 um, 1,394.4 um2 (540.29 um2 before the offset
-trim); the trim takes the lower 63.6 um.
+is written out. The cell is 13.44 um by 128.65 um, 1,729.1 um2 (540.29 um2 before the offset
+trim); the trim takes the lower 88.7 um.
 
 ![comparator layout](comparator_layout.png)
 
@@ -31,33 +31,39 @@ at x = -1.71 and +1.71 um to the latch inputs and the loads, with no crossing.
 ## Offset trim
 
 The trim (Comparator and bias: hand design, section Offset trim) lies below the tail inside
-the same substrate ring, which now closes 58.5 um under the old bottom edge; the old bottom
-strip stays as a tap stripe between the tail and the trim.
+the same substrate ring, which closes 88.7 um under the old bottom edge; the old bottom strip
+stays as a tap stripe between the tail and the trim. From the top, one band a bit, bit 6 first,
+each followed right away by that bit's units:
 
-- **Bands.** One band a bit, bit 6 at the top. Each band holds the two steering switches
-  mirrored about the axis, their drains on the columns under the PA and PB trunks (x = -1.71 and
-  +1.71 um, carried down on Metal4 from the input quad), their sources joined by the bit's
-  Metal3 TDk track, and the bit's inverter on the right: its NMOS beside the PB switch and its
-  PMOS in a well column along the right edge, whose ntap strip takes VDDA from the well stripe
-  above on a Metal4 trunk at x = 5.45 um. TRIMk runs on Metal3 across the band from its pin at
-  the left edge to the PA switch's gate and the inverter's gates; TRIMBk returns on Metal3 to the
-  PB switch's gate. A substrate tap stripe closes each band.
-- **Units.** 17 rows under the bands, each of 0.9 x 1 um fingers with the gate bar on top (VBN),
-  sources dropped to the row's Metal1 TS rail, drains on a Metal2 track over the row. Bit 6 has
-  8 rows of 8, bit 5 four, bit 4 two, bit 3 one, bit 2 one row of 4, and the middle row holds
-  bit 1 (2), bit 0 (1) and the balance unit on PB (1). Every row is centred on the axis, and the
-  rows are ordered 6 5 6 4 6 5 6 3 (1 0 H) 2 6 5 6 4 6 5 6 from the top, so each bit's centroid
-  and the balance row sit at the array's centre. VBN comes down on Metal4 from the tail's gate
-  bar and runs on Metal3 at the left of the rows, TS on Metal3 at the right; each bit's TDk has a
-  Metal4 trunk from its band to its lowest row.
+- **Switch band.** The bit's two steering switches sit either side of the axis with their
+  sources facing each other across it, joined by a Metal1 bar: that bar, a Metal1 drop on the
+  axis and a Metal2 line down to the units are the bit's whole drain node TDk. The switches'
+  drains, on the outer side, reach the PA and PB trunks by equal Metal3 jogs. The bit's inverter
+  lies on the right, its NMOS beside the PB switch and its PMOS in a well column along the right
+  edge, whose ntap strip takes VDDA from the well stripe above on a Metal4 trunk at x = 5.45 um.
+  TRIMk runs on Metal3 across the band from its pin at the left edge to the PA switch's gate and
+  the inverter's gates; TRIMBk returns on Metal3 to the PB switch's gate, right of the axis, so
+  neither crosses the other switch. A substrate tap stripe closes the band.
+- **Units.** Right under the band, the bit's units in one block, gate bar on top (VBN, out to a
+  Metal4 trunk at the left), drains on a Metal2 track over the row, sources down to a Metal1 TS
+  rail under the row and onto the TS trunk (Metal4 on the axis). Bit 6 is two rows of four
+  7.2 um fingers, bit 5 one row of four, bit 4 two fingers, bit 3 one, bits 2 and 1 one narrower
+  finger each on the axis, and bit 0's finger and the balance unit's mirror each other in the
+  last row, the balance unit's drain on PB by a Metal3 jog. In the four-finger rows TDk takes
+  the two inner drain columns. The units are not spread for common centroid: the gradients over
+  the trim's height are far below a finger's mismatch, and the calibration trims what is left;
+  the spread's trunks were what made the drain nodes large.
+- **PA and PB** are two Metal4 trunks at x = -1.71 and +1.71 um, mirror images about the axis,
+  from the input quad past every band to the last unit row, with the same crossings.
 - **Source.** XMTS, two 4 um fingers at l = 1 um as in the tail, sits above the new bottom strip,
   VSS outside, TS in the middle.
 
-In the extraction PA and PB carry 22.9 and 22.4 fF of wiring (12.5 fF before: the trunks now
-run down to the balance row), and the TDk nets 6.5, 5.5, 6.2, 6.8, 14.6, 20.2 and 24.3 fF for
-bits 0 to 6; VBN carries 97 fF of wiring. The TDk wiring does not scale with the bit's weight,
-and at mid-code the on switches put TD0..TD5 (60 fF) on PB against TD6 (24 fF) on PA. That
-imbalance is the open fault of this layout (Results).
+In the extraction at commit 5d89888 the core has 92 devices (and 4 shorted dummies), against
+201 with 0.9 um units. PA and PB carry 21.8 and 22.6 fF of wiring (PB also the balance unit's
+jog), and the TDk nets 1.07, 1.09, 1.34, 1.66, 1.84, 3.17 and 6.64 fF for bits 0 to 6, against
+6.5 to 24.3 fF with the trunks; at mid-code that is 6.6 fF on PA against 10.2 fF on PB. With
+the units' drain junctions and gate overlap the drain nodes still load PA and PB (Design
+failures, section Offset trim).
 
 ## Rings and metal
 
@@ -69,7 +75,7 @@ Metal1 of these taps.
 
 Metal1 is used in the devices, the taps and the drops from source columns to them; Metal2
 runs up and down, Metal3 across and Metal4 carries the trunks (TAIL and CS on the axis, PA and
-PB, PDI and PDIB at the sides, VBN). INP and INN are labelled on Metal3 at the cell's sides,
+PB, PDI and PDIB at the sides, VBN, and TS in the trim). INP and INN are labelled on Metal3 at the cell's sides,
 CLKC and PDI on Metal3, OUTP and OUTN on Metal4, VBN on the tail's gate bar, VSS and VDDA on
 the tap Metal1.
 
@@ -87,11 +93,12 @@ and PB carry 12.46 fF and 12.52 fF of wiring, XA and XB 5.68 fF and 5.73 fF.
 
 ## Results
 
-With the offset trim, from `signoff run signoff/comparator.toml` at commit fbc89b5: DRC has no
-error, LVS matches, the extraction passes and the dropped via is still caught, but comp_delay
-gives no value at any corner, since its 0.1 mV cases decide wrongly with the trim at mid-code
-(Design failures, section Offset trim), so the run ends SIGNOFF FAIL. The kit-rule check finds
-no violation. The figures below the trim are those of the core before it.
+With the offset trim drawn as one block a bit, from `signoff run signoff/comparator.toml` at
+commit 5d89888: DRC has no error, LVS matches, the extraction passes and the dropped via is still
+caught, but comp_delay gives no value at any corner, since a 0.1 mV case still decides wrongly
+with the trim at mid-code (Design failures, section Offset trim), so the run ends SIGNOFF OPEN
+on that pending row. The kit-rule check finds no violation. The figures below the trim are
+those of the core before it.
 
 
 From `signoff run signoff/comparator.toml` at commit e1b7c07: DRC has no error, LVS matches,
