@@ -376,7 +376,7 @@ vertical m4 -4.9 $pdi_track $pdi_gate
 # fingers below.
 set switch_w {0.15 0.15 0.15 0.15 0.4 0.8 1.6}
 # unit rows of each bit: name, fingers, finger width
-set unit_rows(6) {{MU6A 4 7.2} {MU6B 4 7.2}}
+set unit_rows(6) {{MU6A 4 7.2} {MU6B 3 7.2} {- pair {{MU6C 5.0} {MU6E 1.9}}} {- pair {{MU6D 3.2} {MU6F 1.9}}}}
 set unit_rows(5) {{MU5 4 7.2}}
 set unit_rows(4) {{MU4 2 7.2}}
 set unit_rows(3) {{MU3 1 7.2}}
@@ -451,10 +451,32 @@ foreach k {6 5 4 3 2 1 0} {
     set top $vss_y
     foreach row $unit_rows($k) {
         lassign $row name nf uw
-        set yr [expr {$top-0.6-$uw/2-0.3}]
-        set gate_y [expr {$yr+$uw/2+0.22}]
-        set ts_y [expr {$yr-$uw/2-0.3}]
-        if {$k == 0} {
+        if {$nf eq "pair"} {
+            # two narrow fingers, tops aligned so one gate bar takes both: TD, TS | TS, TD
+            lassign $uw left right
+            lassign $left lname lw
+            lassign $right rname rw
+            set row_top [expr {$top-0.9}]
+            set gate_y [expr {$row_top+0.22}]
+            set uw [expr {max($lw, $rw)}]
+            set ts_y [expr {$row_top-$uw-0.3}]
+            set yr [expr {$row_top-0.5}]
+            device $lname sg13_lv_nmos $lw 1 1 -1.38 [expr {$row_top-$lw/2}] t {viasrc 0 viadrn 0}
+            device $rname sg13_lv_nmos $rw 1 1 1.38 [expr {$row_top-$rw/2}] t {viasrc 0 viadrn 0}
+            set td_cols {-2.07 2.07}
+            set ts_cols {-0.69 0.69}
+            set bar_right 2.07
+            foreach x {-0.69 0.69} w [list $lw $rw] {
+                drop $x $ts_y [expr {$row_top-$w+0.15}]
+            }
+            set ts_cols {}
+        } else {
+            set yr [expr {$top-0.6-$uw/2-0.3}]
+            set gate_y [expr {$yr+$uw/2+0.22}]
+            set ts_y [expr {$yr-$uw/2-0.3}]
+        }
+        if {$nf eq "pair"} {
+        } elseif {$k == 0} {
             # bit 0 left, the balance unit on PB right: TD0, TS | TS, PB
             device $name sg13_lv_nmos $uw 1 1 -1.38 $yr t {viasrc 0 viadrn 0}
             device MUH sg13_lv_nmos $uw 1 1 1.38 $yr t {viasrc 0 viadrn 0}
@@ -469,6 +491,7 @@ foreach k {6 5 4 3 2 1 0} {
             device $name sg13_lv_nmos $uw 1 $nf 0 $yr t {viasrc 0 viadrn 0}
             switch $nf {
                 4 {set td_cols {-1.38 1.38}; set ts_cols {-2.76 0 2.76}}
+                3 {set td_cols {-0.69 2.07}; set ts_cols {-2.07 0.69}}
                 2 {set td_cols {0}; set ts_cols {-1.38 1.38}}
                 1 {set td_cols {0.69}; set ts_cols {-0.69}}
             }
@@ -476,11 +499,12 @@ foreach k {6 5 4 3 2 1 0} {
         }
         # drains: Metal2 over the row, up to the switch sources
         foreach x $td_cols {via 1 $x $yr}
-        horizontal m2 [expr {min(0, [lindex $td_cols 0])}] [expr {max(0, [lindex $td_cols end])}] $yr
-        if {$name eq "MU6B"} {
-            # bit 6's second row: past the first row's TS via on the axis
+        if {$k == 6 && $name ne "MU6A"} {
+            # bit 6's further rows: past the rows' TS vias on the axis
+            horizontal m2 [expr {min(-1.38, [lindex $td_cols 0])}] [expr {max(1.38, [lindex $td_cols end])}] $yr
             foreach x {-1.38 1.38} {vertical m2 $x $td_row $yr}
         } else {
+            horizontal m2 [expr {min(0, [lindex $td_cols 0])}] [expr {max(0, [lindex $td_cols end])}] $yr
             vertical m2 0 $td_y $yr
         }
         set td_row $yr
@@ -490,8 +514,11 @@ foreach k {6 5 4 3 2 1 0} {
         stack $vbn_trunk $gate_y 1 4
         # sources to the TS rail and the TS trunk on the axis
         foreach x $ts_cols {drop $x $ts_y [expr {$yr-$uw/2+0.15}]}
-        rect m1 [expr {min(0, [lindex $ts_cols 0])-0.13}] [expr {$ts_y-0.1}] \
-            [expr {max(0, [lindex $ts_cols end])+0.13}] [expr {$ts_y+0.1}]
+        rect m1 -0.82 [expr {$ts_y-0.1}] 0.82 [expr {$ts_y+0.1}]
+        if {[llength $ts_cols]} {
+            rect m1 [expr {min(0, [lindex $ts_cols 0])-0.13}] [expr {$ts_y-0.1}] \
+                [expr {max(0, [lindex $ts_cols end])+0.13}] [expr {$ts_y+0.1}]
+        }
         stack 0 $ts_y 1 4
         if {$ts_top eq {}} {set ts_top $ts_y}
         set top $ts_y

@@ -45,7 +45,11 @@ XMTS TS VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2    $ two tail fingers: 4.3 uA at
 * so bits 3 to 6 are fingers of eight units' width. Subthreshold narrow fingers carry less a um, so bits 0 to 2
 * and the balance unit are wider than their share (the trim bench's weights at every corner)
 XMU6A TD6 VBN TS VSS sg13_lv_nmos w=28.8u l=1u ng=4  $ 4 fingers of 7.2u, TD6 on the two inner drain columns
-XMU6B TD6 VBN TS VSS sg13_lv_nmos w=28.8u l=1u ng=4  $ second row, right under the first
+XMU6B TD6 VBN TS VSS sg13_lv_nmos w=21.6u l=1u ng=3  $ 3 fingers of 7.2u: bit 6 is bits 5 to 3's seven fingers
+XMU6C TD6 VBN TS VSS sg13_lv_nmos w=5.0u l=1u ng=1   $ and copies of the fingers of bits 2, 1, 0 and the balance unit,
+XMU6D TD6 VBN TS VSS sg13_lv_nmos w=3.2u l=1u ng=1   $ so mid-code balances whatever the narrow fingers carry at a corner
+XMU6E TD6 VBN TS VSS sg13_lv_nmos w=1.9u l=1u ng=1
+XMU6F TD6 VBN TS VSS sg13_lv_nmos w=1.9u l=1u ng=1
 XMU5 TD5 VBN TS VSS sg13_lv_nmos w=28.8u l=1u ng=4   $ 4 fingers of 7.2u
 XMU4 TD4 VBN TS VSS sg13_lv_nmos w=14.4u l=1u ng=2   $ 2 fingers of 7.2u
 XMU3 TD3 VBN TS VSS sg13_lv_nmos w=7.2u l=1u ng=1    $ one finger of 7.2u
