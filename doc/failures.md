@@ -129,35 +129,38 @@ Each entry says what failed, why, and what fixed it.
   bench's weight check at three corners. Fix: bits 2, 1 and 0 and the balance unit are 5.0, 3.2,
   1.9 and 1.9 um wide, and bits 4 and 5's switches are as wide a uA as bit 6's (at 0.55 um a uA
   they were 1 % light against bit 6, which set the widest step at ss_cold to 0.67 mV).
+- **Mid-code was not balanced in DC at every corner** with bit 6 as eight 7.2 um fingers: the
+  narrow fingers' share moves with the corner, so mid-code sat at -0.09, +0.15, -0.12 and
+  -0.30 mV at tt, ss_cold, ss_hot and ff_hot (half of bit 6's weight less those of bits 0 to 5
+  and the balance unit, from the trim bench). Eight 7.2 um fingers in series for one unit carry
+  0.6 to 0.7 of it, so series stacks do not replace the narrow fingers. Fix: bit 6 is seven
+  7.2 um fingers and a copy of each narrow finger of bits 2 to 0 and the balance unit, so PA and
+  PB carry the same fingers at mid-code; it now sits at +0.02, +0.07, +0.035 and +0.006 mV
+  (commit 3b2c09c).
 - **Open: comp_delay's 0.1 mV cases still decide wrongly with the trim at mid-code**, on the
-  schematic and on the extracted core at every corner (commit 5d89888), for three causes that
-  scratch runs at tt separate:
+  extracted core at every corner and on the schematic at tt and ff_hot (it passes at ss_cold and
+  ss_hot; commit 3b2c09c), for two causes that scratch runs at tt separate:
   - *The drain nodes slow the preamplifier.* The 0.5 V residue before each case puts 720 mV on
-    PA - PB, and 19 ns later 1.5 mV of it is left (0.23 mV at the input), against none with the
+    PA - PB, and 19 ns later 1.9 mV of it is left (0.3 mV at the input), against none with the
     trim's devices and their nodes taken out of a scratch copy of the extracted netlist (PA's and
-    PB's wiring kept): the
-    differential time constant rises from 1.8 to 2.9 ns (comp_noise's pre_rc_ns is 3.10 ns at
-    tt). Each bit's drain node is its units' drains and gate overlap, and it rides on PA or PB
-    through a switch in its linear region; bit 6's alone is 57.6 um of unit width on PA. Dropping
-    the drain nodes' wiring in a scratch copy cuts the residue by a third, zero drain junctions
-    by a tenth; 8 fF more on both outputs raises it by 60 %. Switches wide enough for a balance of
-    switch junctions at one density (2.4, 1.2 and 0.6 um for bits 6, 5 and 4) raised it from 1.4
-    to 2.1 mV.
-  - *Mid-code is not balanced in DC at every corner.* The narrow fingers' share moves with the
-    corner, so mid-code sits at -0.09, +0.15, -0.12 and -0.30 mV at tt, ss_cold, ss_hot and
-    ff_hot (half of bit 6's weight less those of bits 0 to 5 and the balance unit, from the trim
-    bench). Fingers of 7.2 um in series
-    for the small bits do not help: eight in series carry 0.6 to 0.7 of a unit.
-  - *The latch's kickback still sees the code.* By the decision (comp_offset's bisection, nominal
-    devices, tt) mid-code sits at -0.215 mV on the extracted core, against -0.10 mV from DC.
-    Codes 63 and 64 decide at +0.137 and -0.215 mV extracted (a step of 0.35 mV) and +0.254 and
-    -0.293 mV on the schematic (0.55 mV), against 0.16 mV from DC operating points.
+    PB's wiring kept): the differential time constant rises from 1.8 to 2.9 ns (comp_noise's
+    pre_rc_ns is 3.23 ns at tt). Each bit's drain node is its units' drains and gate overlap,
+    and it rides on PA or PB through a switch in its linear region; bit 6's alone is 62.4 um of
+    unit width on PA. At an earlier step of this layout, dropping the drain nodes' wiring in a
+    scratch copy cut the residue by a third and zero drain junctions by a tenth; 8 fF more on
+    both outputs raised it by 60 %, and switches wide enough for a balance of switch junctions
+    at one density (2.4, 1.2 and 0.6 um for bits 6, 5 and 4) from 1.4 to 2.1 mV.
+  - *The latch's kickback still sees the trim.* By the decision (comp_offset's bisection,
+    nominal devices, tt) mid-code sits at -0.29 mV on the extracted core and -0.33 mV on the
+    schematic, against +0.02 mV from DC. Codes 63 and 64 decide at +0.215 and -0.293 mV
+    extracted (a step of 0.51 mV) and at +0.332 and -0.332 mV on the schematic (0.66 mV),
+    against 0.37 mV from DC operating points.
 
   Fix owed: drain nodes that do not load PA and PB (the units behind a cascode held at a bias
   below VDDA, so PA and PB see only its drains; switches of minimum width and long length as
   cascodes made the residue 12 mV in a scratch copy, since a drain node that leaves saturation
-  recovers only by the units' current), or a preamplifier that settles faster, and units whose
-  weights track over the corners to better than a tenth of a step.
+  recovers only by the units' current), or a preamplifier that settles faster; then the
+  remaining dynamic offset at mid-code, found by the decision at codes 63 and 64.
 
 ## Capacitor array layout
 

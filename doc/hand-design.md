@@ -171,42 +171,45 @@ kit's model on VBN, drains at 0.6 V, give these currents for w = 0.15 um:
 | 0.15/6.6 (0.99 um2) | 44 nA | 26 nA | 28 nA | 62 nA | 2.8 |
 | 0.5/2 (1 um2) | 225 nA | 179 nA | 194 nA | 266 nA | 1.8 |
 
-The narrow units are weak at ss and strong at ff against the tail's wide units (the spread
-comes from the process corner, ss_cold and ss_hot alike), and 44 nA is already twice the unit
-current wanted. The wide units track but carry ten times too much. So the units do not set
-the current: all units share one source node TS, and one device of the tail's geometry (XMTS, two
-4 um fingers at l = 1 um) carries their total from TS to VSS. The units (l = 1 um) are strong
-against it, so TS settles at 60 to 120 mV and XMTS runs with little VDS; the total then follows
-XMTS, which tracks the tail, and the units only divide it, in proportion to their width. Magic
-extracts one device a finger, so bits 3 to 6 are fingers of 7.2 um (eight units' width: bit 3
-one finger, bit 4 two, bit 5 four, bit 6 eight) and bits 2, 1 and 0 and the balance unit single
-fingers. In weak inversion a narrow finger carries less a um than a wide one, and by a share that
-moves with the corner: against the 7.2 um fingers a 0.9 um finger carries 0.26 to 0.62 of a unit
-and a 3.6 um one 2.2 to 2.9 units over the four corners. Bits 2, 1 and 0 and the balance unit are
-therefore 5.0, 3.2, 1.9 and 1.9 um wide, chosen on the trim bench so that every widest step stays
-under 0.5 mV. With two 3 um fingers in XMTS the step was 0.166 mV at ss_cold (range 9.6 mV); with
-two 4 um fingers (4.3 uA at tt) the trim bench gives, on the schematic (`signoff sim
-signoff/bansar.toml trim --schematic`) and on the extracted core (`signoff sim
-signoff/bansar.toml trim`), at commit 5d89888:
+The narrow units are weak at ss and strong at ff against the tail's wide units (the spread comes
+from the process corner, ss_cold and ss_hot alike), and 44 nA is already twice the unit current
+wanted. The wide units track but carry ten times too much. So the units do not set the current:
+all units share one source node TS, and one device of the tail's geometry (XMTS, two 4 um
+fingers at l = 1 um) carries their total from TS to VSS. The units (l = 1 um) are strong against
+it, so TS settles at 60 to 120 mV and XMTS runs with little VDS; the total then follows XMTS,
+which tracks the tail, and the units only divide it, in proportion to their width. Magic
+extracts one device a finger, so bits 3 to 5 are fingers of 7.2 um (eight units' width: bit 3
+one finger, bit 4 two, bit 5 four) and bits 2, 1 and 0 and the balance unit single fingers. In
+weak inversion a narrow finger carries less a um than a wide one, and by a share that moves with
+the corner: against the 7.2 um fingers a 0.9 um finger carries 0.26 to 0.62 of a unit and a 3.6
+um one 2.2 to 2.9 units over the four corners. Bits 2, 1 and 0 and the balance unit are
+therefore 5.0, 3.2, 1.9 and 1.9 um wide, chosen on the trim bench so that every widest step
+stays under 0.5 mV. Bit 6 is seven 7.2 um fingers and a copy of each of those four narrow
+fingers, so at mid-code PA and PB carry the same fingers whatever the narrow ones carry at a
+corner; with eight 7.2 um fingers instead, mid-code sat at -0.09, +0.15, -0.12 and -0.30 mV at
+tt, ss_cold, ss_hot and ff_hot (half of bit 6's weight less those of bits 0 to 5 and the balance
+unit), more than comp_delay's 0.1 mV case allows. With two 3 um fingers in XMTS the step was
+0.166 mV at ss_cold (range 9.6 mV); with two 4 um fingers (4.3 uA at tt) the trim bench gives,
+on the schematic (`signoff sim signoff/bansar.toml trim --schematic`) and on the extracted core
+(`signoff sim signoff/bansar.toml trim`), at commit 3b2c09c:
 
 | corner | bit 0 (mV) | bit 3 / 8 (mV) | widest step (mV), schematic and extracted | range (mV), extracted | preamp gain |
 |---|---|---|---|---|---|
-| tt | 0.334 | 0.307 | 0.352, 0.352 | 19.53 | 6.59 |
-| ss_cold | 0.198 | 0.247 | 0.494, 0.495 | 15.52 | 6.87 |
-| ss_hot | 0.405 | 0.367 | 0.435, 0.436 | 23.43 | 5.62 |
-| ff_hot | 0.480 | 0.366 | 0.480, 0.480 | 23.36 | 6.35 |
+| tt | 0.332 | 0.306 | 0.372, 0.372 | 19.43 | 6.59 |
+| ss_cold | 0.199 | 0.248 | 0.363, 0.363 | 15.59 | 6.87 |
+| ss_hot | 0.403 | 0.364 | 0.472, 0.473 | 23.28 | 5.62 |
+| ff_hot | 0.474 | 0.361 | 0.485, 0.485 | 23.22 | 6.35 |
 
-The widest step is bit 1 less bit 0 at tt and ss_hot and bit 0 alone at ff_hot, where the
-narrow fingers are strong, and code 63 to 64 at ss_cold, where they are weak; the widths leave
-0.005 to 0.15 mV of margin to 0.5 mV, so the narrow-width effect takes most of the room the two
-rows leave. It also unbalances mid-code: half of bit 6's weight less those of bits 0 to 5 and the
-balance unit puts mid-code at -0.09, +0.15, -0.12 and -0.30 mV at tt, ss_cold, ss_hot and ff_hot,
-more than comp_delay's 0.1 mV case allows (Design failures, section Offset trim). The bench reads the trim from DC
-operating points, which do not see the latch. By the decision (the comp_offset bench's
-bisection, nominal devices, tt) codes 63 and 64 decide at +0.137 and -0.215 mV on the extracted
-core, a step of 0.35 mV, and at +0.254 and -0.293 mV on the schematic, 0.55 mV, against 0.16 mV
-from DC operating points (0.43 and 0.78 mV with the earlier layout): the bits' drain nodes ride
-on PA and PB through the on switches and still move the latch's kickback with the code.
+The widest step is code 63 to 64 at tt, ss_hot and ff_hot and code 31 to 32 at ss_cold; code 63
+to 64 is now the balance unit's weight and what the switches' drops leave, so mid-code sits at
++0.02, +0.07, +0.035 and +0.006 mV at the four corners. The narrow fingers take most of the room
+the two rows leave (0.015 mV of margin at ff_hot, where bit 0 alone is 0.474 mV). The bench
+reads the trim from DC operating points, which do not see the latch. By the decision (the
+comp_offset bench's bisection, nominal devices, tt) codes 63 and 64 decide at +0.215 and -0.293
+mV on the extracted core, a step of 0.51 mV, and at +0.332 and -0.332 mV on the schematic, 0.66
+mV, against 0.37 mV from DC operating points (0.43 and 0.78 mV against 0.33 mV with the earlier
+layout). Mid-code decides about 0.3 mV off the DC balance on both, so a dynamic offset of that
+size remains at tt (Design failures, section Offset trim).
 
 The step at tt is 0.30 mV rather than 0.2 mV because ss_cold sets it: 0.2 mV at tt would leave
 ss_cold a range of 9 to 10 mV. The trim's 4.3 uA passes through the loads as well and takes
@@ -223,8 +226,8 @@ PB, and the drains load PA and PB alike at every code. An exact balance at one d
 and 0.6 um) added so much to the drain nodes that the preamplifier's residue after comp_delay's
 0.5 V step grew from 1.4 to 2.1 mV. The complements come from minimum inverters on VDDA.
 
-VBN carries 128 um2 more gate (the units' 120 um of width at l = 1 um and XMTS), in weak
-inversion; bias_settle on the extracted core is 227.5 ns at ss_hot at commit 5d89888, against
+VBN carries 133 um2 more gate (the units' 124.8 um of width at l = 1 um and XMTS), in weak
+inversion; bias_settle on the extracted core is 228.1 ns at ss_hot at commit 3b2c09c, against
 215.0 ns before the trim (limit 300 ns). A 7.2 um finger's threshold sigma is 3.9 mV um /
 sqrt(7.2 um2) = 1.45 mV, so bits 3 to 6 match better than the 0.9 um units did, and the narrow
 fingers of bits 0 to 2 carry their own draws.
@@ -245,7 +248,8 @@ fingers of bits 0 to 2 carry their own draws.
 | buffer | 0.5/0.13 N, 1/0.13 P | drives the SR latch; few ps |
 | XMUA, XMUB, XMVB, PD inverter | 0.15 to 0.3 wide, minimum length | power-down levels |
 | XMTS | 8/1 (2 fingers) | trim source, the tail's geometry so the step tracks the tail |
-| XMU6A/B, XMU5, XMU4, XMU3 | 7.2/1 fingers: 8, 4, 2, 1 | trim units of bits 6 to 3, eight units a finger: one extracted device a finger |
+| XMU6A..F | 7.2/1 fingers: 7, and 5.0, 3.2, 1.9, 1.9/1 | bit 6: bits 5 to 3's fingers and a copy of the narrow ones, so mid-code balances at every corner |
+| XMU5, XMU4, XMU3 | 7.2/1 fingers: 4, 2, 1 | trim units of bits 5 to 3, eight units a finger: one extracted device a finger |
 | XMU2, XMU1, XMU0, XMUH | 5.0, 3.2, 1.9, 1.9/1 | bits 2 to 0 and the balance unit on PB: wider than their share for the narrow-width effect |
 | XMSA/XMSB k | 0.15/0.13, bits 4 to 6 0.4, 0.8, 1.6/0.13 | steering switches; bits 4 to 6 at one width a uA |
 | XMIP, XMIN k | 0.3/0.13 P, 0.15/0.13 N | TRIM complements |

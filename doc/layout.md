@@ -3,8 +3,8 @@
 The comparator core (spice/comparator.sp) is drawn by layout/comparator.tcl, a Magic script
 that places the kit's device generators (`sg13g2::sg13_lv_nmos_draw`, `sg13_lv_pmos_draw`) and
 wires them with rectangles and the kit's via procedures. There is no router: each wire and via
-is written out. The cell is 13.44 um by 128.65 um, 1,729.1 um2 (540.29 um2 before the offset
-trim); the trim takes the lower 88.7 um.
+is written out. The cell is 13.44 um by 139.25 um, 1,871.5 um2 (540.29 um2 before the offset
+trim); the trim takes the lower 99.3 um.
 
 ![comparator layout](comparator_layout.png)
 
@@ -31,7 +31,7 @@ at x = -1.71 and +1.71 um to the latch inputs and the loads, with no crossing.
 ## Offset trim
 
 The trim (Comparator and bias: hand design, section Offset trim) lies below the tail inside
-the same substrate ring, which closes 88.7 um under the old bottom edge; the old bottom strip
+the same substrate ring, which closes 99.3 um under the old bottom edge; the old bottom strip
 stays as a tap stripe between the tail and the trim. From the top, one band a bit, bit 6 first,
 each followed right away by that bit's units:
 
@@ -46,11 +46,13 @@ each followed right away by that bit's units:
   neither crosses the other switch. A substrate tap stripe closes the band.
 - **Units.** Right under the band, the bit's units in one block, gate bar on top (VBN, out to a
   Metal4 trunk at the left), drains on a Metal2 track over the row, sources down to a Metal1 TS
-  rail under the row and onto the TS trunk (Metal4 on the axis). Bit 6 is two rows of four
-  7.2 um fingers, bit 5 one row of four, bit 4 two fingers, bit 3 one, bits 2 and 1 one narrower
-  finger each on the axis, and bit 0's finger and the balance unit's mirror each other in the
-  last row, the balance unit's drain on PB by a Metal3 jog. In the four-finger rows TDk takes
-  the two inner drain columns. The units are not spread for common centroid: the gradients over
+  rail under the row and onto the TS trunk (Metal4 on the axis). Bit 6 is a row of four 7.2 um
+  fingers, a row of three and two rows of two narrow fingers (5.0 with 1.9 um, 3.2 with 1.9 um,
+  tops aligned under one gate bar), the copies of bits 2 to 0 and the balance unit; bit 5 is one
+  row of four, bit 4 two fingers, bit 3 one, bits 2 and 1 one narrower finger each on the axis,
+  and bit 0's finger and the balance unit's mirror each other in the last row, the balance
+  unit's drain on PB by a Metal3 jog. In the four-finger rows TDk takes the two inner drain
+  columns; bit 6's further rows reach TDk by two Metal2 lines either side of the axis. The units are not spread for common centroid: the gradients over
   the trim's height are far below a finger's mismatch, and the calibration trims what is left;
   the spread's trunks were what made the drain nodes large.
 - **PA and PB** are two Metal4 trunks at x = -1.71 and +1.71 um, mirror images about the axis,
@@ -58,10 +60,10 @@ each followed right away by that bit's units:
 - **Source.** XMTS, two 4 um fingers at l = 1 um as in the tail, sits above the new bottom strip,
   VSS outside, TS in the middle.
 
-In the extraction at commit 5d89888 the core has 92 devices (and 4 shorted dummies), against
-201 with 0.9 um units. PA and PB carry 21.8 and 22.6 fF of wiring (PB also the balance unit's
-jog), and the TDk nets 1.07, 1.09, 1.34, 1.66, 1.84, 3.17 and 6.64 fF for bits 0 to 6, against
-6.5 to 24.3 fF with the trunks; at mid-code that is 6.6 fF on PA against 10.2 fF on PB. With
+In the extraction at commit 3b2c09c the core has 95 devices (and 4 shorted dummies), against
+201 with 0.9 um units. PA and PB carry 22.6 and 23.4 fF of wiring (PB also the balance unit's
+jog), and the TDk nets 1.07, 1.12, 1.37, 1.68, 1.84, 3.17 and 10.18 fF for bits 0 to 6, against
+6.5 to 24.3 fF with the trunks; at mid-code that is 10.18 fF on PA against 10.25 fF on PB. With
 the units' drain junctions and gate overlap the drain nodes still load PA and PB (Design
 failures, section Offset trim).
 
@@ -73,11 +75,11 @@ a tie. The well holds the latch pMOS row and the loads; an ntap ring runs round 
 its lower side, between the two pMOS rows, also takes the latch's sources. VSS and VDDA are the
 Metal1 of these taps.
 
-Metal1 is used in the devices, the taps and the drops from source columns to them; Metal2
-runs up and down, Metal3 across and Metal4 carries the trunks (TAIL and CS on the axis, PA and
-PB, PDI and PDIB at the sides, VBN, and TS in the trim). INP and INN are labelled on Metal3 at the cell's sides,
-CLKC and PDI on Metal3, OUTP and OUTN on Metal4, VBN on the tail's gate bar, VSS and VDDA on
-the tap Metal1.
+Metal1 is used in the devices, the taps and the drops from source columns to them; Metal2 runs
+up and down, Metal3 across and Metal4 carries the trunks (TAIL and CS on the axis, PA and PB,
+PDI and PDIB at the sides, VBN, and TS in the trim). INP and INN are labelled on Metal3 at the
+cell's sides, CLKC and PDI on Metal3, OUTP and OUTN on Metal4, VBN on the tail's gate bar, VSS
+and VDDA on the tap Metal1.
 
 ## Balance of the wiring
 
@@ -94,7 +96,7 @@ and PB carry 12.46 fF and 12.52 fF of wiring, XA and XB 5.68 fF and 5.73 fF.
 ## Results
 
 With the offset trim drawn as one block a bit, from `signoff run signoff/comparator.toml` at
-commit 5d89888: DRC has no error, LVS matches, the extraction passes and the dropped via is still
+commit 3b2c09c: DRC has no error, LVS matches, the extraction passes and the dropped via is still
 caught, but comp_delay gives no value at any corner, since a 0.1 mV case still decides wrongly
 with the trim at mid-code (Design failures, section Offset trim), so the run ends SIGNOFF OPEN
 on that pending row. The kit-rule check finds no violation. The figures below the trim are
@@ -113,15 +115,16 @@ the extraction (parasitics "c") passes, and the one row holds at all four corner
 
 The limit is 12 ns. The schematic column is `signoff sim signoff/comparator.toml comp_delay
 --corner CORNER --schematic`, without wire loads. In the whole sign-off at the same commit,
-against the last run with the schematic and its estimated wire loads (commit 89e8db5), the
-worst delay went from 1.88 to 2.56 ns (ss_cold), the offset sigma over 30 samples from 2.95 to
-3.14 mV (ff_hot), and the noise estimate from 0.336 to 0.301 mV rms (ss_hot). The drawn
-wiring puts more capacitance on PA and PB (12.5 fF against the 3 fF estimates) and on XA and
-XB (5.7 fF against 2 fF) than the schematic carried. That slows the preamplifier (its output
-RC is 1.76 ns at ss_hot), and it also narrows the preamplifier's noise bandwidth and lowers the
-latch's kT/C, so the noise estimate falls while the delay grows. The kit-rule check
-(`make kit-rules`) finds no violation of LU.b or the wide-line spacing in this layout. The fault tests/faults/layout_dropped_via.patch leaves out the
-Via2 that joins one input finger's gate to INP; LVS reports the floating gate.
+against the last run with the schematic and its estimated wire loads (commit 89e8db5), the worst
+delay went from 1.88 to 2.56 ns (ss_cold), the offset sigma over 30 samples from 2.95 to 3.14 mV
+(ff_hot), and the noise estimate from 0.336 to 0.301 mV rms (ss_hot). The drawn wiring puts more
+capacitance on PA and PB (12.5 fF against the 3 fF estimates) and on XA and XB (5.7 fF against 2
+fF) than the schematic carried. That slows the preamplifier (its output RC is 1.76 ns at
+ss_hot), and it also narrows the preamplifier's noise bandwidth and lowers the latch's kT/C, so
+the noise estimate falls while the delay grows. The kit-rule check (`make kit-rules`) finds no
+violation of LU.b or the wide-line spacing in this layout. The fault
+tests/faults/layout_dropped_via.patch leaves out the Via2 that joins one input finger's gate to
+INP; LVS reports the floating gate.
 
 ## Rebuilding
 
