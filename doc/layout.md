@@ -52,9 +52,10 @@ each followed right away by that bit's units:
   row of four, bit 4 two fingers, bit 3 one, bits 2 and 1 one narrower finger each on the axis,
   and bit 0's finger and the balance unit's mirror each other in the last row, the balance
   unit's drain on PB by a Metal3 jog. In the four-finger rows TDk takes the two inner drain
-  columns; bit 6's further rows reach TDk by two Metal2 lines either side of the axis. The units are not spread for common centroid: the gradients over
-  the trim's height are far below a finger's mismatch, and the calibration trims what is left;
-  the spread's trunks were what made the drain nodes large.
+  columns; bit 6's further rows reach TDk by two Metal2 lines either side of the axis. The units
+  are not spread for common centroid: the gradients over the trim's height are far below a
+  finger's mismatch, and the calibration trims what is left; the spread's trunks were what made
+  the drain nodes large.
 - **PA and PB** are two Metal4 trunks at x = -1.71 and +1.71 um, mirror images about the axis,
   from the input quad past every band to the last unit row, with the same crossings.
 - **Source.** XMTS, two 4 um fingers at l = 1 um as in the tail, sits above the new bottom strip,
