@@ -230,7 +230,9 @@ VBN carries 133 um2 more gate (the units' 124.8 um of width at l = 1 um and XMTS
 inversion; bias_settle on the extracted core is 228.1 ns at ss_hot at commit 3b2c09c, against
 215.0 ns before the trim (limit 300 ns). A 7.2 um finger's threshold sigma is 3.9 mV um /
 sqrt(7.2 um2) = 1.45 mV, so bits 3 to 6 match better than the 0.9 um units did, and the narrow
-fingers of bits 0 to 2 carry their own draws.
+fingers of bits 0 to 2 carry their own draws. Over 30 fixed-seed samples at tt on the extracted
+core (`signoff sim signoff/bansar.toml comp_offset --corner tt --samples 30`) the comparator's
+offset sigma at mid-code is 2.61 mV at commit 3b2c09c (limit 5 mV).
 
 ## Sizes
 
