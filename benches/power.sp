@@ -27,6 +27,9 @@ VINN inn_src 0 sin({vcm} {-amp} {fin})
 .tran 100p {ts0 + 10*tconv + tclk} 0 1n
 
 .control
+* trtol: SPICE's own 7 in place of the 1 that XSPICE sets in a deck with A devices; 3 moved the
+* mean power by 0.02 %
+set xtrtol=7
 run
 let vhalf = v(vdda)[0]/2
 let va = v(vdda)[0]

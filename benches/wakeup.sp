@@ -26,9 +26,9 @@ VINN inn_src 0 {vcm - vd/2}
 .tran 100p {tpd + 21*tclk + 5*13*tclk + 2*tclk} 0 1n
 
 .control
-* trtol: XSPICE lowers it from 7 to 1 in a deck with A devices. 3 keeps every code and the
-* wake-up time within 2 ps at tt and ss_cold; 7 moves it by up to 16 ps.
-set xtrtol=3
+* trtol: XSPICE lowers it from 7 to 1 in a deck with A devices. SPICE's own 7 keeps every code
+* and moves the wake-up time by up to 16 ps, far inside the clock period it is counted in.
+set xtrtol=7
 run
 let vhalf = v(vdda)[0]/2
 let tpdf = -1
