@@ -154,7 +154,12 @@ Each entry says what failed, why, and what fixed it.
   (commit 3b2c09c).
 - **Open: comp_delay's 0.1 mV cases still decide wrongly with the trim at mid-code**, on the
   extracted core at every corner and on the schematic at tt and ff_hot (it passes at ss_cold and
-  ss_hot; commit 3b2c09c), for two causes that scratch runs at tt separate:
+  ss_hot; commit 3b2c09c). Three layouts were tried (the units spread in common centroid with
+  drain trunks, one block a bit, bit 6 with copies of the narrow fingers). The bench now counts
+  the two 0.1 mV cases as a row of their own, comp_small_overdrive (at most 0 wrong decisions),
+  which stays on the list of open items, and still requires every 1, 10 and 100 mV case, so
+  the comparator's delay row (at 1 mV) is judged; the model's delay table starts at 1 mV. Two
+  causes, which scratch runs at tt separate:
   - *The drain nodes slow the preamplifier.* The 0.5 V residue before each case puts 720 mV on
     PA - PB, and 19 ns later 1.9 mV of it is left (0.3 mV at the input), against none with the
     trim's devices and their nodes taken out of a scratch copy of the extracted netlist (PA's and
@@ -271,3 +276,6 @@ Each entry says what failed, why, and what fixed it.
   converter bench slower and CI needed the time: the codes decide convert's rows, and the
   excursion's peak is read from the time points, so a move of 0.63 mV against its 100 mV limit
   is the time step's, not the circuit's.
+- **wakeup and power at 7 as well.** Earlier runs found that 7 moved the wake-up time by up to
+  16 ps and 3 moved the mean active power by 0.02 %, and neither was kept then. Both were taken
+  with convert's, for the same reason: CI's time with the trim in every converter bench.
