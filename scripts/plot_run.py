@@ -43,7 +43,10 @@ def simulate(bench, corner):
     with open(log, "w") as f:
         status = subprocess.run(words + ["--out", str(out)], stdout=f,
                                 stderr=subprocess.STDOUT).returncode
-    if status != 0:
+    # signoff sim exits with 1 when a row is missed, and its figures are still the run's; a row
+    # that got no value, or any other failure, stops the plot
+    text = log.read_text()
+    if status != 0 and not (status == 1 and "not measured" not in text and "ERROR" not in text):
         fail(f"{' '.join(words)} exited with {status}; its log is {log}")
     (out / "name.txt").write_text(name + "\n")
     return folder, name

@@ -82,3 +82,34 @@ The figures closest to their limits:
 - alpha at ff, 1.08 V, 85 C: top-plate attenuation of the DAC with the comparator's input load, at 96 % of its limit.
 - alpha at ss devices, bcs passives, 1.08 V, -40 C: top-plate attenuation of the DAC with the comparator's input load, at 96 % of its limit.
 - alpha at ff, 1.32 V, -40 C: top-plate attenuation of the DAC with the comparator's input load, at 94 % of its limit.
+
+## The input common mode again, with the arrays drawn and the trim in place
+
+The four runs of the input common mode's limits were run again, outside CI, with both
+capacitor arrays drawn and extracted and the comparator drawn with its offset trim at mid-code
+(`python3 scripts/crossings.py run 2 convert` at commit 6b9963e, the comparator's layout as at
+44a3155, whose trim units were still spread in common centroid with drain trunks; Offset trim in
+Design failures). The commands are those in the table above. No calibration is run, so the
+comparator's offset at mid-code stays in the codes.
+
+| crossing | figure | limit | schematic, 84d8f8d | drawn, 6b9963e | status |
+|---|---|---|---|---|---|
+| ss_cold, 0.45 V | largest code error on DC inputs | at most 2 LSB | 0 LSB | 0 LSB | met |
+| ss_cold, 0.45 V | TOP or bridge node past a rail | at most 100 mV | 26.36 mV | 27.57 mV | met |
+| ss_cold, 0.45 V | code error beside the 256 and 768 transitions | at most 1 LSB | 0 LSB | 0 LSB | met |
+| ss_cold, 0.55 V | largest code error on DC inputs | at most 2 LSB | 0 LSB | 0 LSB | met |
+| ss_cold, 0.55 V | TOP or bridge node past a rail | at most 100 mV | 19.93 mV | 28.03 mV | met |
+| ss_cold, 0.55 V | code error beside the 256 and 768 transitions | at most 1 LSB | 0 LSB | 0 LSB | met |
+| ff_hot, 0.45 V | largest code error on DC inputs | at most 2 LSB | 0 LSB | 1 LSB | met |
+| ff_hot, 0.45 V | TOP or bridge node past a rail | at most 100 mV | 19.22 mV | 21.51 mV | met |
+| ff_hot, 0.45 V | code error beside the 256 and 768 transitions | at most 1 LSB | 0 LSB | 0 LSB | met |
+| ff_hot, 0.55 V | largest code error on DC inputs | at most 2 LSB | 0 LSB | 1 LSB | met |
+| ff_hot, 0.55 V | TOP or bridge node past a rail | at most 100 mV | 74.96 mV | 83.12 mV | met |
+| ff_hot, 0.55 V | code error beside the 256 and 768 transitions | at most 1 LSB | 0 LSB | 0 LSB | met |
+
+The bridge node's excursion at ff_hot and 0.55 V grew from 75.0 to 83.1 mV with the drawn
+arrays, and it is the figure closest to its limit, at 83 %. The three codes one LSB low at
+ff_hot (2 read as 1 at 0.45 V, 128 and 640 read as 127 and 639 at 0.55 V) sit at code centres,
+so the transfer curve moved by at least half an LSB there: the uncalibrated comparator's offset
+at mid-code together with the top plates' common mode 45 mV off VCMT. They are within the
+every-corner row's 2 LSB, and no case missed.
