@@ -6,6 +6,9 @@ off, and converts again within a microsecond of waking. The heart of it is a thr
 comparator (an actively loaded preamplifier, a clocked cross-coupled latch and an inverter
 buffer) sized by the open-loop hand method (Comparator and bias: hand design), and its core is
 drawn from the kit's device generators with a common-centroid input pair (Comparator layout).
+A 7-bit current-steering trim on the preamplifier's outputs cancels the comparator's offset: a
+wake-up with CAL high first calibrates it, with both top plates on their common mode, and later
+wake-ups keep the trim (Conversion control, section Calibration).
 
 ```
  INP --tg--+ MSB bottoms + extra unit   TOPP +------------ comparator ------------+
@@ -14,9 +17,9 @@ drawn from the kit's device generators with a common-centroid input pair (Compar
            +- cdac (N) ----------------------+  PD-able)                          |                        |
  VREF ------- bottom-plate drivers           +-------------^----------------------+                        |
  IREF -> bias -- VBN (preamp tail), VCMT (top-plate common mode)        CLKC|                             |
- PD ---> sar_ctrl -- PDI (synchronised) -> bias, comparator                 |                             |
- CLK 26 MHz -> sar_ctrl: TRST, SMP, CLKC, DP[9:0], DN[9:0] -> level shifters onto VDDA        COMP <------+
-                         DOUT[9:0], DRDY
+ PD, RSTN, CAL -> sar_ctrl -- PDI (synchronised) -> bias, comparator      |                             |
+ CLK 26 MHz -> sar_ctrl: TRST, SMP, CLKC, DP[9:0], DN[9:0], TRIM[6:0] -> level shifters   COMP <------+
+                         DOUT[9:0], DRDY                  (TRIM to the preamp's outputs)
 ```
 
 ## Results
