@@ -132,15 +132,26 @@ while i < 9
   op
   let t = 1e3*(v(xcmp.pa) - v(xcmp.pb))/$gs
   set te = $&t
-  let vn = -1e-3*t
-  alter VDIF dc = $&vn
-  op
-  let r = 1e3*(v(xcmp.pa) - v(xcmp.pb))/$gs
-  if abs(r) > 0.1*abs($te) + 0.01
-    echo "ERROR code $&c: the null is not within a tenth of the shift"
+  * Near the range's ends, with a mismatch sample's offset added, the preamplifier is no longer
+  * linear, so the null is refined until it is within a thousandth of the shift
+  set nulled = 0
+  repeat 6
+    let vn = -1e-3*$te
+    alter VDIF dc = $&vn
+    op
+    let r = 1e3*(v(xcmp.pa) - v(xcmp.pb))/$gs
+    let t = $te + r
+    set te = $&t
+    if abs(r) < 1e-3*abs(t) + 1e-3
+      set nulled = 1
+      break
+    end
+  end
+  if $nulled = 0
+    echo "ERROR code $&c: the null did not settle in six steps"
     quit 1
   end
-  let t = $te + r
+  let t = $te
   set tc{$&i} = $&t
   let i = i + 1
 end
