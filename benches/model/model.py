@@ -22,7 +22,7 @@ SINE_DBFS = -1.0
 SINE_LEAD_NS = 100.0
 TRIM_BITS = 7
 # figures the bench keeps that are no parameter of the model
-BENCH_ONLY = {"dac_mid_term_v"}
+BENCH_ONLY = {"dac_mid_term_v", "dnl_max_lsb", "seg_err_lsb", "w5_rel_err_pct"}
 # overdrives of comp_delay's figures, V. Its 0.1 mV cases lie within the comparator's offset and
 # memory with the trim at mid-code, so the model carries the regeneration slope on below 1 mV.
 DELAY_FIGURES = [(1e-3, "delay_ns"), (1e-2, "delay_10mv_ns"), (1e-1, "delay_100mv_ns")]
@@ -119,6 +119,9 @@ def measure_dac(env, parameters):
     figures, _ = run_deck(env, "dac_weights", block_deck(env, "dac_weights"))
     names = ["w%d_lsb" % k for k in range(10)] + ["lsb_mv", "top_511_mv", "top_767_mv", "dnl_mid_lsb"]
     values = need(figures, names, "dac_weights")
+    # the DAC's matching figures of the same run, which a mismatch sample prints for its rows
+    matching = ["dnl_max_lsb", "seg_err_lsb", "w5_rel_err_pct"]
+    parameters.update(zip(matching, need(figures, matching, "dac_weights")))
     # half the mid-scale DNL moves the 511/512 transition, which the calibration cannot see
     # (design review Q2); at the input, in V
     parameters["dac_mid_term_v"] = 0.5 * values[13] * 2 * float(env["SIGNOFF_VREF"]) / 1024
@@ -527,6 +530,8 @@ def run_sample(env, parameters):
     calibration_figures(env, image, parameter_file, parameters)
     report("offset_mv", parameters["offset_v"] * 1e3)
     report("noise_mv", parameters["noise_v"] * 1e3)
+    for name in ["dnl_max_lsb", "seg_err_lsb", "w5_rel_err_pct"]:
+        report(name, parameters[name])
 
 
 def run_dac(env, parameters):
