@@ -57,9 +57,9 @@ VINN inn_src 0 pwl(0 {vcm} {ts1 + 1.5*tconv} {vcm} {ts1 + 1.5*tconv + tedge} {vc
 .tran 100p {tstop} 0 1n
 
 .control
-* trtol 7, SPICE's own, in place of XSPICE's 1: the deck reads codes and trim levels, as the
-* model bench's transistor conversions do, and a wake-up time to far under a clock period
-set xtrtol=7
+* trtol 3 in place of XSPICE's 1, as in convert's first cut: at 7 one sample stopped with a
+* time step too small on IREF's node during the calibration
+set xtrtol=3
 run
 let vhalf = v(vdda)[0]/2
 let vlogic = v(vdd_l)[0]/2
