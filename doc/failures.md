@@ -182,6 +182,14 @@ Each entry says what failed, why, and what fixed it.
   recovers only by the units' current), or a preamplifier that settles faster; then the
   remaining dynamic offset at mid-code, found by the decision at codes 63 and 64.
 
+- **The bridge-reset fault stopped being caught** with the trimmed comparator (CI run at
+  202757c). The fault grounds the LSB segment through the conversion, so its five weights are
+  dead; they used to come out just above zero, and sndr_dac fell to 30.8 dB, but now come out a
+  few tens of nV below it, which the weight measurement refuses as garbled input (by its own
+  tests, a zero or negative weight is refused), so sndr_dac gives no value and the fault check
+  counts an error, not a catch. Open: it stands in the list of open items until the fault moves
+  with the drive's drawing, or the measurement reports a dead bit as a figure.
+
 ## Capacitor array layout
 
 - **The first drawn array left the mid-scale code 0.21 LSB narrow** (`dac_weights` at tt on the
