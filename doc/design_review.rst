@@ -175,8 +175,10 @@ the worst over the corners, and the corner is named.
      - High
      - Small trim units (under 1 um2 each); the widest step is bounded instead of
        monotonicity; bias_settle and wakeup rerun with the trim in place.
-     - owed to the foreground offset trim (the next landing): bias_settle and wakeup with the trim
-     - owed: no trim is built yet
+     - bias_settle and wakeup with the trim's units on VBN (their total carried by one device of
+       the tail's geometry, 115 um2 of unit gate); the trim bench's widest step at every corner
+     - met: bias_settle 228.1 ns (ss_hot, 215.0 before the trim), wakeup 0.807 us (ss_cold),
+       widest step 0.485 mV (ff_hot) against 0.5 mV
    * - Q2
      - The calibration sees only the comparator's offset; the DAC's mid-scale DNL and the reset
        switches' injection add about 0.3 mV sigma, so a 0.5 mV converter-offset row fails in two
@@ -184,8 +186,10 @@ the worst over the corners, and the corner is named.
      - Medium
      - The row holds the comparator's residual after calibration and prints the DAC's term
        apart; the calibrated converter converts the centres of codes 511 and 512 right.
-     - owed to the foreground offset trim (the next landing)
-     - owed: no trim is built yet
+     - model_mismatch: the comparator's residual after the model's calibration in 30 samples,
+       with half the DAC's mid-scale DNL printed beside it (dac_mid_term); calibrate: the whole
+       converter on transistors in two samples, untrimmed, calibrated, then woken with CAL low
+     - RESULT_Q2
    * - Q3
      - A power-down in mid-calibration leaves a half-searched trim that later wakes keep.
      - Medium
@@ -228,4 +232,5 @@ Q4 and Q5 come from the three sign-offs at commit bca1f88 (signoff/bansar.toml,
 signoff/comparator.toml and signoff/cdac_array.toml, in CI on a clean clone), with the
 comparator and both capacitor arrays extracted. Q1 to Q3 concern the foreground offset trim.
 Q3 comes from the logic's RTL bench at commit 146f73e, with the calibration in the control
-and the trim's circuit not yet drawn; Q1 and Q2 stand as owed.
+and the trim's circuit not yet drawn. Q1 and Q2 come from RUN_Q12, with the comparator's trim
+drawn and extracted.

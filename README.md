@@ -147,7 +147,7 @@ in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sim` | converts DC inputs across full scale on transistors at the typical corner and prints the codes |
+| `make sim` | builds the control's d_cosim image and both layouts, then converts DC inputs across full scale on transistors at the typical corner and prints the codes: 12.9 minutes on a fresh clone with an empty HOME at commit 0e0a603, one core, with CI running beside it |
 | `make layout` | draws the comparator core and one side's capacitor array (build/layout/comparator.gds, cdac_array.gds) |
 | `make layout-png` | renders the two layouts' pictures in doc/ |
 | `make kit-rules` | measures the kit's rules LU.b and wide-line spacing on both drawn blocks; `make kit-rules-test` checks the script on small layouts of known faults |
