@@ -182,6 +182,15 @@ Each entry says what failed, why, and what fixed it.
   recovers only by the units' current), or a preamplifier that settles faster; then the
   remaining dynamic offset at mid-code, found by the decision at codes 63 and 64.
 
+- **The widest trim step passed 0.5 mV once the trim bench's null was refined** (CI run at
+  0e0a603). A mismatch sample's offset added to the range's ends took the preamplifier out of
+  its linear range, so the one-step null failed its tenth check and three samples of
+  model_mismatch gave no value; the null is now refined until it settles. The same refinement
+  reads the nominal weights more exactly, and the widest step becomes 0.551 mV at ss_hot and
+  0.532 mV at ff_hot (0.485 mV before), against the 0.5 mV row: bit 0's narrow finger carries
+  0.47 mV at ff_hot against 0.33 mV at tt. Open, in the list of open items; the calibration's
+  residual over 30 samples at tt stays at most 0.449 mV.
+
 - **The bridge-reset fault stopped being caught** with the trimmed comparator (CI run at
   202757c). The fault grounds the LSB segment through the conversion, so its five weights are
   dead; they used to come out just above zero, and sndr_dac fell to 30.8 dB, but now come out a
