@@ -189,7 +189,9 @@ the worst over the corners, and the corner is named.
      - model_mismatch: the comparator's residual after the model's calibration in 30 samples,
        with half the DAC's mid-scale DNL printed beside it (dac_mid_term); calibrate: the whole
        converter on transistors in two samples, untrimmed, calibrated, then woken with CAL low
-     - RESULT_Q2
+     - met: residual at most 0.449 mV in 30 samples (sample 22), the DAC's term 0.30 mV sigma;
+       on transistors both samples convert 511 and 512 wrong untrimmed and right after the
+       calibration (trim codes 45 and 68), and keep the trim through a CAL-low wake
    * - Q3
      - A power-down in mid-calibration leaves a half-searched trim that later wakes keep.
      - Medium
@@ -232,5 +234,5 @@ Q4 and Q5 come from the three sign-offs at commit bca1f88 (signoff/bansar.toml,
 signoff/comparator.toml and signoff/cdac_array.toml, in CI on a clean clone), with the
 comparator and both capacitor arrays extracted. Q1 to Q3 concern the foreground offset trim.
 Q3 comes from the logic's RTL bench at commit 146f73e, with the calibration in the control
-and the trim's circuit not yet drawn. Q1 and Q2 come from RUN_Q12, with the comparator's trim
+and the trim's circuit not yet drawn. Q1 and Q2 come from the CI run at 0e0a603 (signoff/bansar.toml on a clean clone), with the comparator's trim
 drawn and extracted.

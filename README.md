@@ -70,71 +70,62 @@ sampling switches, section The drawn array), and every analog bench runs their n
 extracted with capacitance only; the Netlist column names what each row's bench simulated. The
 plate drivers, the sampling switches, the bias, the latch and the level shifters are still
 schematics, which is why signoff's status column reads "on the schematic" for every analog row.
-The comparator's own configuration, `signoff run signoff/comparator.toml`, ends SIGNOFF PASS at
-the same commit: DRC has no error, LVS matches, the extraction passes, comp_delay is 0.494 to
-2.56 ns over the corners (ss_cold the worst) on the extracted core alone, and its planted fault
-(a dropped via) is caught. The array's own configuration, `signoff run signoff/cdac_array.toml`,
-also ends SIGNOFF PASS: DRC, LVS and extraction pass on one side's array of 3,197 um2, its
-largest DNL from the extracted array alone is at most 0.075 LSB at every corner, an LSB unit
-weighs 1/32 of an MSB unit within 0.081 %, and its planted fault (one unit's bottom plate on the
-next bit) is caught by LVS, all at the same commit. `make array-units` finds one cap_cmim device a unit in the extracted
-array, on the same net pairs as its schematic. Each block's shortest bench was also run once at
-the range crossings, outside CI (Range crossings), before the array was drawn.
+
+The comparator now carries its offset trim (Comparator and bias: hand design, section Offset
+trim), drawn and extracted: a 7-bit offset-binary current-steering DAC on the preamplifier's
+outputs, one block a bit under its own switch pair. Its core grew from 540 to 1,872 um2 and
+from 47 to 95 extracted devices. On the extracted core the trim's step is 0.20 to 0.47 mV and
+its range at least 15.6 mV about mid-code at every corner. The comparator's own configuration,
+`signoff run signoff/comparator.toml`, ends SIGNOFF PASS (DRC, LVS, extraction, comp_delay at
+1 mV on the core alone at every corner, the dropped via caught). With the trim at mid-code the
+locked comparator rows still hold: delay 2.90 ns (ss_cold), untrimmed offset sigma 2.93 mV
+(ff_hot), noise 0.275 mV (ss_hot). Three figures of the project's own do not: comp_delay's
+0.1 mV cases after a 0.5 V opposite residue decide wrongly at every corner (the trim's drain
+nodes slow the preamplifier, and mid-code decides about 0.3 mV off its DC balance), the widest
+trim step is 0.551 mV at ss_hot against 0.5, and the planted bridge-reset fault gives an error
+in place of a failing figure. All three stand in signoff/pending with their reasons (Design
+failures, Offset trim), so the main sign-off ends SIGNOFF OPEN, not PASS.
+
+The calibration works in the model and on transistors. The model, whose control is the real
+one and whose comparator takes the trim's measured bit weights, leaves at most 0.449 mV of the
+comparator's offset after calibrating in each of 30 mismatch samples at tt (untrimmed offsets
+-5.8 to +4.3 mV), and half the DAC's mid-scale DNL, which the calibration cannot see, has a
+sigma of 0.30 mV over the same samples (design review Q2). On transistors, two mismatch samples
+convert the centres of codes 511 and 512 one to three codes wrong untrimmed, calibrate to trim
+codes 45 and 68, then convert both right, and keep the trim through a wake with CAL low, which
+takes 0.807 us (Conversion control, section Calibration).
 
 The SNDR rows come from the real-number model (model/bansar_rnm.sv, Real-number model), whose
 parameters the model bench measures on the blocks at each corner in the same run. Its SNDR is
-59.3 dB at ss_hot, the worst corner, and at least 58.7 dB in every one of 30 mismatch samples.
-On 12 DC inputs a quarter LSB from a transition it gives the transistors' codes within one LSB,
-and exactly with its noise turned off. The conversion control goes through the stock OpenROAD
-flow with 5.53 ns of setup slack, 0.083 ns of hold slack and no route violation, and draws
-105 uW at 26 MHz by the flow's power report (Conversion control, section Logic flow), so the
-macro draws 0.183 mW. The run computes the figures of merit from its own figures: 122 fJ a
-conversion step (Walden) and 157 dB (Schreier). All three sign-offs end SIGNOFF PASS with
-signoff/pending empty, and six planted faults are caught: a sampling switch at minimum length,
-the bridge reset on the wrong phase, a dropped via in the comparator, one MSB unit left out of
-the drawn array, one unit of the array wired to the next bit, and DOUT loaded from the trial. The
-datasheet (Datasheet) is generated from this run's values.
+59.5 dB at ff_hot, the worst corner, and at least 58.7 dB in every one of 30 mismatch samples.
+On 12 DC inputs a quarter LSB from a transition it gives the transistors' codes within one LSB.
+The conversion control, larger by the calibration, goes through the stock OpenROAD flow with
+5.11 ns of setup slack, 0.116 ns of hold slack and no route violation, and draws 173 uW at
+26 MHz with the activity of a VCD over a calibration and 41 conversions (Conversion control,
+section Logic flow), so the macro draws 0.256 mW; the run computes 166 fJ a conversion step
+(Walden) and 155 dB (Schreier) from its own figures. The datasheet (Datasheet) is generated
+from this run's values.
 
-CI (`make test` on a clean clone with an empty HOME, 8 cores) took 27.3 minutes at commit
-bca1f88 and gave the results table above: the main sign-off run's benches 24.6 minutes, its
-planted faults 1.7 minutes, and the builds, the tests and the other two sign-offs the rest. A second
-clean-clone run at commit 50da91a, with the same circuits and benches, took 31.8 minutes: every
-bench ran 10 to 25 % slower (225 core-minutes), so CI now sits at its 30-minute aim with no
-margin. It took 49 minutes at commit 773b257, with the arrays still schematics. The core-minutes below are the sums
-of each bench's run times in those two runs, one ngspice thread a run, read from the times of
-the files in each run's folder, so they move a little with the machine's load. A clean-clone
-run at 5122024 took 36.6 minutes and about 259 core-minutes, against a budget of 240.
+CI (`make test` on a clean clone with an empty HOME, 8 cores) took 35.3 minutes at commit
+0e0a603, with the main sign-off failing on the widest trim step, now listed; RUN3_SENTENCE The
+core-minutes below are the sums of each bench's run times, one ngspice thread a run, read from
+the times of the files in each run's folder, so they move a little with the machine's load.
+The budget is 240 core-minutes in all.
 
-At 9b01236 the offset search (comp_offset, and the offset that model_mismatch and model
-measure in each sample and corner) gives the same offset in less than a third of the time: a
-bracket of 4 grid steps from nine first-cycle decisions, whose ends are then decided by the
-second cycle as before (moving the bracket when one does not hold), and two bisections; each
-transient stops once its decision has regenerated; INP - INN comes from a source that is
-altered in place of a reset, which read the whole deck again; and the first CLKC rise is at
-1 ns in place of 10 ns. The offsets are the same in 20 of 20 samples compared one to one (tt
-samples 1 to 8, ss_cold, ss_hot and ff_hot samples 1 to 4), and model_mismatch gives the same
-figures in samples 1 to 3. The column for 9b01236 scales the 5122024 figure by the ratio of the
-times after and before, measured one after the other on this machine while it ran 2 to 6 other
-simulations on its 8 cores: comp_offset 0.33 by ngspice's elapsed time (8 samples at tt and
-ss_cold, 37 s against 110 s), model_mismatch 0.80 by its run folders' file times (3 samples at
-tt, 48 s against 60 s a sample). The other benches did not change. The main run comes to about
-227 core-minutes: under the budget, but without room yet for the offset trim's 30 to 40.
-
-| bench | core-minutes at 773b257 | at bca1f88 | at 5122024 | at 9b01236, estimated | what changed |
-|---|---|---|---|---|---|
-| convert | 72.5 | 45.7 | 65 | 65 | a truncation-error tolerance of 3 in place of the 1 that XSPICE sets; every code the same at tt, ss_cold and ff_hot |
-| model | 58.4 | 37.3 | 49 | 48 | its transistor conversions at SPICE's own tolerance of 7 (they read codes only), the sampling ramps from 20 ns, two transients fewer an offset search; the sampling lag now from a release deck (about a minute a corner more); at 9b01236 the offset search below |
-| model_mismatch | 31.1 | 27.3 | 35 | 28 | two transients fewer an offset search; at 9b01236 the offset search below |
-| comp_offset | 33.2 | 25.6 | 36 | 12 | the search's range check is read from the bisection itself, with the same offsets; at 9b01236 a bracket from first decisions, transients stopped once decided, no reset, CLKC from 1 ns |
-| dac_weights | 21.5 | 18.5 | 23 | 23 | none |
-| wakeup | 41.9 | 13.5 | 18 | 18 | six conversions in place of twelve (still a median of five), power-down released after five cycles in place of 26, a tolerance of 3 |
-| alpha | 9.6 | 8.9 | 10 | 10 | none |
-| power | 9.8 | 8.1 | 12 | 12 | none |
-| sampling | 19.2 | 3.2 | (in the rest) | (in the rest) | the ramps alone, from 20 ns in place of 400 ns |
-| top_hold | (in sampling) | 1.3 | (in the rest) | (in the rest) | the top plate's hold and reset residual, split from sampling |
-| the rest | 7.8 | 5.5 | 11 | 11 | none |
-| main run | 305 | 195 | 259 | 227 | |
-| planted faults | 21 | 4.5 | | | the sampling-switch fault reruns the one-minute sampling bench; the DAC's two faults the short model_dac at tt |
+| bench | core-minutes at 5122024 | at 0e0a603 | what changed since 5122024 |
+|---|---|---|---|
+| convert | 65 | 48.1 | SPICE's own truncation-error tolerance of 7 (every code the same as at 3, the excursion's peak within 0.63 mV); the trim |
+| model | 49 | 51.2 | the faster offset search; the trim bench a corner; the trim's devices in the transistor conversions |
+| model_mismatch | 35 | 29.4 | the faster offset search; the trim bench and the model's calibration a sample; it now also gives the DAC's three matching rows |
+| comp_offset | 36 | 19.4 | a bracket from first decisions, transients stopped once decided, no reset, CLKC from 1 ns (the same offsets in 20 of 20 samples compared one to one) |
+| calibrate | | 18.3 | new: two samples of about 240 cycles on transistors |
+| wakeup | 18 | 14.8 | a tolerance of 7 (the wake-up time within 16 ps) |
+| alpha | 10 | 11.3 | none |
+| power | 12 | 7.0 | a tolerance of 7 (3 moved the mean power by 0.02 %) |
+| dac_weights | 23 | 2.5 | the four corners alone; its three 30-sample rows read model_mismatch's run of the same deck, which gives the same figures (samples 1, 2, 3 and 20 compared at 202757c) |
+| the rest | 11 | 14.8 | comp_delay, sampling, top_hold, power_down, decision_hold, logic_flow, trim and the short ones |
+| main run | 259 | 216.6 | |
+| planted faults | | 8.0 | five faults, the new one in the calibration's logic |
 
 ## Using it
 

@@ -179,6 +179,31 @@ later wake-up with CAL low uses it. PD alone never touches it, so a sleep keeps 
 select between the two changes only at rises, while the working register is steady: at its
 start the working register already holds 64, and at its end the two hold the same code.
 
+### Calibration in the model and on transistors
+
+The model bench calibrates the model in every mismatch sample, with the comparator's offset,
+noise and the trim's bit weights measured on the extracted comparator in that sample (rows
+cal_residual and dac_mid_term). Over the 30 samples at tt the untrimmed offset ran from -5.8 to
++4.3 mV, the codes found from 45 to 78, and the offset left after the calibration was at most
+0.449 mV (sample 22, mean 0.19 mV) against the 0.5 mV row. The worst samples are those where a
+bit's step is wider than its binary share, so the search stops a step short. Half the DAC's
+mid-scale DNL, which the calibration cannot see since the tops are held on VCMT, had a sigma of
+0.30 mV (largest 0.63 mV, sample 19).
+
+On transistors, benches/calibrate.sp runs the whole converter with the control in d_cosim in
+two fixed-seed mismatch samples at tt: a wake with CAL low converts the centres of codes 511
+(0 V) and 512 (+1.95 mV) untrimmed, a wake with CAL high calibrates and converts them again, and
+a last wake with CAL low must keep the trim and wake in time.
+
+| sample | untrimmed codes | trim code found | calibrated codes | trim after the CAL-low wake | wake-up |
+|---|---|---|---|---|---|
+| 1 | 508, 509 | 45 | 511, 512 | 45 | 0.807 us |
+| 2 | 512, 513 | 68 | 511, 512 | 68 | 0.807 us |
+
+Both samples convert the two centres wrong untrimmed (by three codes and by one) and right after
+the calibration (CI run at 0e0a603). The deck runs about 245 clock cycles a sample, about 9
+core-minutes, so it runs in two samples and the model holds the residual over 30.
+
 ## Running it in ngspice
 
 `benches/lib/sar_ctrl_cosim.sp` holds the subcircuit
