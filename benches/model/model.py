@@ -21,8 +21,10 @@ SINE_DBFS = -1.0
 # about 61.1 dB with the ideal set)
 SINE_LEAD_NS = 100.0
 TRIM_BITS = 7
+# the DAC's matching figures, which a mismatch sample prints for its rows
+DAC_MATCHING = ["dnl_max_lsb", "seg_err_lsb", "w5_rel_err_pct"]
 # figures the bench keeps that are no parameter of the model
-BENCH_ONLY = {"dac_mid_term_v", "dnl_max_lsb", "seg_err_lsb", "w5_rel_err_pct"}
+BENCH_ONLY = {"dac_mid_term_v"} | set(DAC_MATCHING)
 # overdrives of comp_delay's figures, V. Its 0.1 mV cases lie within the comparator's offset and
 # memory with the trim at mid-code, so the model carries the regeneration slope on below 1 mV.
 DELAY_FIGURES = [(1e-3, "delay_ns"), (1e-2, "delay_10mv_ns"), (1e-1, "delay_100mv_ns")]
@@ -40,15 +42,8 @@ def environment():
     return {n: os.environ[n] for n in names} | {"SIGNOFF_SEED": os.environ.get("SIGNOFF_SEED", "")}
 
 
-def run_deck(env, name, text):
-    """Write a deck into the run folder, simulate it, and return its printed figures."""
-    folder = env["SIGNOFF_DIR"]
-    deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
-    with open(deck, "w") as f:
-        f.write(text)
-    with open(log, "w") as f:
-        status = subprocess.call(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT, cwd=ROOT)
+def log_figures(log):
+    """The 'name = number' lines of a log, and all its lines."""
     figures = {}
     with open(log) as f:
         lines = f.read().splitlines()
@@ -59,6 +54,19 @@ def run_deck(env, name, text):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 pass
+    return figures, lines
+
+
+def run_deck(env, name, text):
+    """Write a deck into the run folder, simulate it, and return its printed figures."""
+    folder = env["SIGNOFF_DIR"]
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as f:
+        f.write(text)
+    with open(log, "w") as f:
+        status = subprocess.call(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT, cwd=ROOT)
+    figures, lines = log_figures(log)
     if status != 0 or any(line.startswith("ERROR") for line in lines):
         raise BenchError("%s failed (exit %d), see %s" % (name, status, log))
     return figures, lines
@@ -119,9 +127,7 @@ def measure_dac(env, parameters):
     figures, _ = run_deck(env, "dac_weights", block_deck(env, "dac_weights"))
     names = ["w%d_lsb" % k for k in range(10)] + ["lsb_mv", "top_511_mv", "top_767_mv", "dnl_mid_lsb"]
     values = need(figures, names, "dac_weights")
-    # the DAC's matching figures of the same run, which a mismatch sample prints for its rows
-    matching = ["dnl_max_lsb", "seg_err_lsb", "w5_rel_err_pct"]
-    parameters.update(zip(matching, need(figures, matching, "dac_weights")))
+    parameters.update(zip(DAC_MATCHING, need(figures, DAC_MATCHING, "dac_weights")))
     # half the mid-scale DNL moves the 511/512 transition, which the calibration cannot see
     # (design review Q2); at the input, in V
     parameters["dac_mid_term_v"] = 0.5 * values[13] * 2 * float(env["SIGNOFF_VREF"]) / 1024
@@ -226,12 +232,7 @@ def model_calibration(env, image, parameter_file):
         status = subprocess.call(command, stdout=f, stderr=subprocess.STDOUT, timeout=600)
     if status != 0:
         raise BenchError("the model's calibration failed, see %s" % log)
-    figures = {}
-    with open(log) as f:
-        for line in f:
-            match = FIGURE.match(line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
+    figures, _ = log_figures(log)
     return need(figures, ["cal_code", "cal_cycles", "cal_residual_mv"], "the model's calibration")
 
 
@@ -530,7 +531,7 @@ def run_sample(env, parameters):
     calibration_figures(env, image, parameter_file, parameters)
     report("offset_mv", parameters["offset_v"] * 1e3)
     report("noise_mv", parameters["noise_v"] * 1e3)
-    for name in ["dnl_max_lsb", "seg_err_lsb", "w5_rel_err_pct"]:
+    for name in DAC_MATCHING:
         report(name, parameters[name])
 
 
